@@ -1,0 +1,133 @@
+# Matched device groups
+
+from ..cell import Cell
+from ..geometry import Rect
+from ..technology import MAGIC_VIA_NM, MOS_LAYERS, rule
+from .guard_ring import RING_WIDTH, guard_ring
+from .mos_row import DUMMY, TRACK_PITCH, Finger, PatternError, mos_row
+
+ROW_GAP = 600
+RING_CLEARANCE = 500
+
+
+def matched_group(name, kind, patterns, devices, ports, guard=True):
+    layers = MOS_LAYERS[kind]
+    rail = layers["off_rail"]
+    cell = Cell(name)
+
+    # Stack the rows
+    rows = []
+    y = 0
+    for index, pattern in enumerate(patterns):
+        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail)
+        lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
+        offset = y - lowest
+        cell.place(row.cell, 0, offset)
+        rows.append((row, offset))
+        highest = max(rect.top for rects in row.tracks.values() for rect in rects)
+        y = offset + highest + ROW_GAP
+
+    # One Metal3 column per net, joined to each of its tracks
+    right = max(row.diffusion.right for row, _ in rows)
+    nets = []
+    for row, _ in rows:
+        nets += [net for net in row.tracks if net not in nets and net != rail]
+    half_via = MAGIC_VIA_NM // 2
+    metal_end = rule("metal_end_over_via")
+    columns = {}
+    for index, net in enumerate(nets):
+        centre = right + 400 + index * TRACK_PITCH
+        spans = []
+        for row, offset in rows:
+            for rect in row.tracks.get(net, []):
+                track = rect.moved(0, offset)
+                cell.box("m2", track.right - 10, track.bottom, centre + half_via + metal_end, track.top)
+                cell.via("m2", "m3", centre, (track.bottom + track.top) // 2)
+                spans.append(track)
+        bottom = min(span.bottom for span in spans) - metal_end
+        top = max(span.top for span in spans) + metal_end
+
+        # Lengthen a short column to the metal area rule (Mn.d)
+        shortfall = max(0, -(-rule("metal_area") * 1000 // MAGIC_VIA_NM) - (top - bottom))
+        shortfall += (-shortfall) % 10
+        column = cell.box("m3", centre - half_via, bottom - shortfall // 2, centre + half_via, top + shortfall // 2)
+        columns[net] = column
+        cell.label(ports.get(net, net), "m3", column)
+
+    # Guard ring around everything
+    if guard:
+        content = cell.bbox()
+        inner = content.grown(RING_CLEARANCE)
+        ring, outer = guard_ring(f"{name}_ring", kind, inner, ports.get(rail, rail))
+        cell.shapes += ring.shapes
+        cell.labels += ring.labels
+
+        # Rail tracks run left onto the ring strap
+        ring_centre = inner.left - RING_WIDTH // 2
+        for row, offset in rows:
+            for rect in row.tracks.get(rail, []):
+                track = rect.moved(0, offset)
+                cell.box("m2", ring_centre - half_via - metal_end, track.bottom, track.left + 10, track.top)
+                cell.via("m1", "m2", ring_centre, (track.bottom + track.top) // 2)
+    elif rail in [net for row, _ in rows for net in row.tracks]:
+        raise PatternError(f"{name}: rail {rail} is used but there is no guard ring to carry it")
+    return cell, rows, columns
+
+
+def diff_pair(name, kind, first, second, source, fingers_per_row, width, length, ports, body=None):
+    # Common centroid: ABBA over BAAB, each half of a row holding one pair of fingers per device
+    if fingers_per_row % 2:
+        raise PatternError(f"{name}: a diff pair row needs an even number of fingers per device")
+    half = "ABBA" * (fingers_per_row // 2)
+    mirrored = half.translate(str.maketrans("AB", "BA"))
+    patterns = [DUMMY + half + DUMMY, DUMMY + mirrored + DUMMY]
+    devices = {
+        "A": Finger(first["gate"], source, first["drain"], width, length),
+        "B": Finger(second["gate"], source, second["drain"], width, length),
+    }
+    return matched_group(name, kind, patterns, devices, ports)
+
+
+def current_mirror(name, kind, reference, outputs, source, fingers, width, length, ports):
+    # Symmetric interdigitation: pairs of fingers, the reference in the middle, outputs on both sides
+    devices = {"A": Finger(reference["gate"], source, reference["drain"], width, length)}
+    letters = "BCEFGH"
+    pattern_left, pattern_right = "", ""
+    for letter, output in zip(letters, outputs):
+        devices[letter] = Finger(output["gate"], source, output["drain"], width, length)
+    if fingers["A"] % 2:
+        raise PatternError(f"{name}: the reference needs an even number of fingers")
+    centre = "A" * fingers["A"]
+    for letter, _ in zip(letters, outputs):
+        count = fingers[letter]
+        if count % 4:
+            raise PatternError(f"{name}: output {letter} needs a multiple of 4 fingers to sit on both sides")
+        pattern_left = letter * (count // 2) + pattern_left
+        pattern_right = pattern_right + letter * (count // 2)
+    pattern = DUMMY + pattern_left + centre + pattern_right + DUMMY
+    return matched_group(name, kind, [pattern], devices, ports)
+
+
+def drawn_dummies(rows):
+    # Count dummy fingers by the net of their diffusions
+    counts = {}
+    for row, _ in rows:
+        for index, letter in enumerate(row.pattern):
+            if letter == DUMMY:
+                net = row.diffusion_nets[index]
+                counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+def check_dummies(name, rows, schematic, rail, finger_width, length):
+    # The schematic carries the dummies, because LVS keeps a dummy whose gate is on another net
+    drawn = drawn_dummies(rows)
+    listed = {}
+    for device in {id(one): one for one in schematic.values()}.values():
+        if device.gate == rail and device.source == device.drain and device.name.upper().startswith("XMD"):
+            if (device.finger_width_nm, device.length_nm) != (finger_width, length):
+                raise PatternError(f"{name}: dummy {device.name} is {device.finger_width_nm} x {device.length_nm} nm, "
+                                   f"the row draws {finger_width} x {length} nm")
+            listed[device.drain] = listed.get(device.drain, 0) + device.fingers
+    if drawn != listed:
+        raise PatternError(f"{name}: the layout draws dummy fingers {drawn}, the schematic lists {listed}")
