@@ -40,9 +40,12 @@ signoff-gallery: gallery check-rings
 
 signoff: install signoff-gallery
 
+# Run each step with its wall time
 test: install
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) signoff-gallery
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; \
+	  echo "test: pytest took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-gallery || exit 1; \
+	  echo "test: gallery build and sign-off took $$(( $$(date +%s) - start )) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

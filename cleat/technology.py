@@ -15,6 +15,10 @@ class Rule:
     def nm(self):
         return round(self.value_um * 1000)
 
+    @property
+    def nm2(self):
+        return round(self.value_um * 1000 * 1000)
+
 
 # Rule values from "SG13G2 Open Source Layout Rules"
 RULES = {
@@ -58,6 +62,10 @@ MAGIC_VIA_NM = 200
 
 def rule(key):
     return RULES[key].nm
+
+
+def area_rule(key):
+    return RULES[key].nm2
 
 
 def rule_name(key):

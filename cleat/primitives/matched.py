@@ -2,7 +2,7 @@
 
 from ..cell import Cell
 from ..geometry import Rect
-from ..technology import MAGIC_VIA_NM, MOS_LAYERS, rule
+from ..technology import MAGIC_VIA_NM, MOS_LAYERS, area_rule, rule
 from .guard_ring import RING_WIDTH, guard_ring
 from .mos_row import DUMMY, TRACK_PITCH, Finger, PatternError, mos_row
 
@@ -48,7 +48,7 @@ def matched_group(name, kind, patterns, devices, ports, guard=True):
         top = max(span.top for span in spans) + metal_end
 
         # Lengthen a short column to the metal area rule (Mn.d)
-        shortfall = max(0, -(-rule("metal_area") * 1000 // MAGIC_VIA_NM) - (top - bottom))
+        shortfall = max(0, -(-area_rule("metal_area") // MAGIC_VIA_NM) - (top - bottom))
         shortfall += (-shortfall) % 10
         column = cell.box("m3", centre - half_via, bottom - shortfall // 2, centre + half_via, top + shortfall // 2)
         columns[net] = column
@@ -69,8 +69,11 @@ def matched_group(name, kind, patterns, devices, ports, guard=True):
                 track = rect.moved(0, offset)
                 cell.box("m2", ring_centre - half_via - metal_end, track.bottom, track.left + 10, track.top)
                 cell.via("m1", "m2", ring_centre, (track.bottom + track.top) // 2)
-    elif rail in [net for row, _ in rows for net in row.tracks]:
-        raise PatternError(f"{name}: rail {rail} is used but there is no guard ring to carry it")
+    else:
+        # Without a ring the rail tracks become ports, for a ring drawn at the level above
+        for row, offset in rows:
+            for rect in row.tracks.get(rail, []):
+                cell.label(ports.get(rail, rail), "m2", rect.moved(0, offset))
     return cell, rows, columns
 
 

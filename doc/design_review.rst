@@ -1,0 +1,80 @@
+Design review
+=============
+
+This table follows the findings on the first plan of the residue amplifier and the cases of the second reading. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover belongs to a part that is not built yet says so, and that part has its row in ``signoff/pending``.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The full specification needs several core-hours of extracted residue and comparator runs, far beyond a 60-minute CI on two cores.
+     - blocks CI
+     - CI runs the locked short form. The full form runs before a release. The comparator offset is found by bisection inside one run. Each bench has a time budget.
+     - Not built yet. The wall time of each step of ``.ci/run`` is printed by ``make test``, and each bench's first extracted run time goes into its datasheet.
+   * - R2
+     - With PHOP open the op-amp runs open loop and unloaded, rails its outputs and disturbs the virtual ground through its input pair.
+     - risks the residue rows
+     - Clamp the op-amp outputs to VCMO whenever PHOP is low, and add the row on the common-mode loop's phase margin.
+     - Not built yet (op-amp and residue bench).
+   * - R3
+     - At 125 C the input pair's gm/ID falls, and the GBW into 500 fF drops below 200 MHz.
+     - blocks the gbw row
+     - Size gm at ss_hot, with a 140 uA tail.
+     - Not built yet (op-amp). The gallery pMOS pair is drawn at the op-amp input size, and its bench prints gm/ID.
+   * - R4
+     - The feedback factor is nearer 0.17 than 0.2 once the input pair, comparator and wiring load the virtual ground, and the correction range shrinks at the bcs corner.
+     - risks the residue rows
+     - Take beta as 0.17 everywhere, an LSB of 1.25 mV at typical capacitance and a comparator designed for 2 mV of offset sigma.
+     - Not built yet (comparator and C-DAC).
+   * - R5
+     - An ideal SA already spreads the final virtual-ground values over most of one LSB, so a one-LSB spread leaves no room, and a toggle that steps the wrong way passes everything.
+     - blocks the residue rows
+     - Judge each conversion about the midpoint of the run, so the window is a spread of two LSB, and fail a run whose LSB step has the wrong size or sign.
+     - Not built yet (residue bench and its stand-in tests).
+   * - R6
+     - An end dummy tied wholly to the rail shorts the shared diffusion of its neighbour to the rail.
+     - costs time
+     - A dummy's gate is on the off rail and both its diffusions on its neighbour's net. ``mos_row`` refuses a pattern in which a dummy would join two nets. ``signoff`` drops only a dummy whose gate, source and drain share one net, so the schematic lists the dummies as devices and the recipe checks that they match the drawn ones.
+     - ``tests/test_mos_row.py`` and the LVS of the gallery in ``signoff/primitives.toml``.
+   * - R7
+     - With a fixed C-DAC the error reaches the LSB floor only after seven steps whatever the op-amp gain, and a shunt resistor on the floating output discharges it during the DA steps.
+     - costs time
+     - Scale the range with the op-amp error in the behavioural sweep, show the fixed C-DAC as a floor, and lower the gain with a resistor between the op-amp outputs ahead of the PHOP switches.
+     - Not built yet (study).
+   * - R8
+     - The kit's cap_cmim scales one mismatch draw by its own area, so a group drawn as one instance with m = 128 carries about ten times the real mismatch.
+     - costs time
+     - Draw each binary group as an instance array of single units, and check that extraction keeps one device per unit.
+     - Not built yet (C-DAC).
+   * - R9
+     - The noise budget leaves out the DA comparator, whose noise reaches the stage input divided by four times beta.
+     - costs time
+     - Give the stage noise as kT/C, comparator noise over 4 beta and the DA quantization together.
+     - Not built yet (comparator datasheet).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The residue rows read only the virtual ground. A sampled input that has not settled, a wrong reference or charge lost from the virtual ground still ends with the SA steps driving the virtual ground to the comparator's threshold, so the spread stays small while the residue at the output is wrong by many LSB.
+     - risks the residue rows
+     - In the runs without mismatch, the residue bench also compares the differential output at the read time with the charge-balance value from the extracted capacitors and the applied codes, less one common offset, and fails beyond one correction LSB. This is a project row of the residue configuration.
+     - Not built yet (residue bench).

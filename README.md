@@ -1,0 +1,62 @@
+# Cleat
+
+Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
+
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. The parts that are not built yet are listed in `signoff/pending`.
+
+## What you need
+
+| tool | use |
+|---|---|
+| Python 3.11 with pip | the library and its tests |
+| Magic, with the kit's magicrc | layout from the Tcl scripts |
+| xschem | netlists from the schematics |
+| ngspice | benches |
+| KLayout and netgen | DRC and LVS inside `signoff` |
+| `signoff` | the project's sign-off command |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rules, device models and tool set-up |
+
+The project needs the `signoff` command. It judges DRC, LVS, extraction, the benches over corners and mismatch, the lock and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of them on the pending list.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs the Python dependencies, builds every netlist and layout from source and runs `signoff run` on the primitive gallery |
+| `make test` | runs the tests, then the gallery build and sign-off, then prints `signoff/pending` |
+
+`.ci/run` calls `make test` with an empty home folder.
+
+## How a cell is built
+
+1. You draw the schematic in xschem under `blocks/`. Device sizes live there only.
+2. The build netlists it into `build/netlist/CELL.spice`.
+3. The cell's recipe (`layout.py`) reads each device's width, length and finger count from that netlist by instance name and calls the primitives.
+4. `cleat.magic.build` writes `build/tcl/CELL.tcl`, runs Magic in batch and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`.
+5. `signoff run` checks the GDS against the netlist.
+
+## Primitives
+
+| primitive | what it draws |
+|---|---|
+| `mos_row` | one diffusion strip of lv nMOS or pMOS fingers from a pattern string, with contacted sources and drains, gate contacts, and one Metal2 track per net |
+| `diff_pair` | two rows, ABBA over BAAB, with end dummies, Metal3 columns joining the rows and a guard ring |
+| `current_mirror` | one row with the reference in the middle and the outputs split symmetrically on both sides, end dummies and a guard ring |
+| `guard_ring` | a closed, contacted ring of substrate tie (around nMOS) or n-well tie (around pMOS) with its Metal1 strap |
+
+In a pattern string each letter is one finger of a device and `D` is a dummy. Neighbouring fingers share a diffusion, so the pattern must let every shared diffusion carry one net. A dummy has its gate on the rail that turns it off and both diffusions on its neighbour's net, so it joins no two nets. LVS keeps such a dummy as a device, so the schematic lists the dummies too (instances named `MD...`), and the recipe fails when the drawn dummies and the listed ones differ.
+
+## Checks
+
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `cleat/` | the library: technology, geometry, Tcl writer, Magic runner, netlist reader, primitives, checks |
+| `blocks/` | schematics and layout recipes |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files from elsewhere and `faults/` for the planted patches |
+| `doc/` | design review and datasheets |
