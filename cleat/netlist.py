@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .geometry import to_nm
-from .technology import kind_of_model
+from .technology import MODELS as MOS_MODELS, kind_of_model
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -45,6 +45,13 @@ class Device:
         count = self.number("ng", 1)
         if count != int(count) or count < 1:
             raise NetlistError(f"{self.name} has ng={count}, which is no whole number of fingers")
+        return int(count)
+
+    @property
+    def multiplier(self):
+        count = self.number("m", 1)
+        if count != int(count) or count < 1:
+            raise NetlistError(f"{self.name} has m={count}, which is no whole number of devices")
         return int(count)
 
     @property
@@ -119,6 +126,9 @@ def read_devices(path, subcircuit=None):
         if len(positional) < 3:
             raise NetlistError(f"{path}: can't read device line '{line}'")
         name = words[0]
+        model = positional[-1]
+        if model.lower() in MOS_MODELS and len(positional) != 6:
+            raise NetlistError(f"{path}: {name} is a MOS device and needs four nodes: '{line}'")
         device = Device(name, positional[1:-1], positional[-1], {key.lower(): value for key, value in parameters.items()})
         devices[name] = device
         if name[0] in "xX":

@@ -28,6 +28,8 @@ def pair(cell, rows=2):
         raise SystemExit(f"{cell}: M1 and M2 share no source")
 
     # Split each device's fingers over the rows
+    if first.fingers % rows or first.multiplier != 1:
+        raise SystemExit(f"{cell}: ng={first.fingers} m={first.multiplier} does not split into {rows} equal rows of fingers")
     per_row = first.fingers // rows
     kind = first.kind
     layout, placed, _ = diff_pair(cell, kind, {"gate": first.gate, "drain": first.drain},
@@ -40,6 +42,8 @@ def pair(cell, rows=2):
 def mirror(cell):
     devices = schematic(cell)
     reference, output = device(devices, "M1"), device(devices, "M2")
+    if reference.multiplier != 1 or output.multiplier != 1:
+        raise SystemExit(f"{cell}: the recipe draws fingers, so give the size with ng and keep m=1")
     kind = reference.kind
     layout, placed, _ = current_mirror(cell, kind, {"gate": reference.gate, "drain": reference.drain},
                                        [{"gate": output.gate, "drain": output.drain}], reference.source,

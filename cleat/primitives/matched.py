@@ -98,8 +98,10 @@ def current_mirror(name, kind, reference, outputs, source, fingers, width, lengt
     pattern_left, pattern_right = "", ""
     for letter, output in zip(letters, outputs):
         devices[letter] = Finger(output["gate"], source, output["drain"], width, length)
-    if fingers["A"] % 2:
-        raise PatternError(f"{name}: the reference needs an even number of fingers")
+    if fingers["A"] < 2 or fingers["A"] % 2:
+        raise PatternError(f"{name}: the reference needs an even number of fingers, at least 2")
+    if len(outputs) > len(letters):
+        raise PatternError(f"{name}: a mirror takes at most {len(letters)} outputs, not {len(outputs)}")
     centre = "A" * fingers["A"]
     for letter, _ in zip(letters, outputs):
         count = fingers[letter]
@@ -123,11 +125,12 @@ def drawn_dummies(rows):
 
 
 def check_dummies(name, rows, schematic, rail, finger_width, length):
-    # The schematic carries the dummies, because LVS keeps a dummy whose gate is on another net
+    # The schematic carries the dummies, because LVS keeps a dummy whose gate is on another net.
+    # A device with its gate on the off rail and source on drain can only be a dummy.
     drawn = drawn_dummies(rows)
     listed = {}
     for device in {id(one): one for one in schematic.values()}.values():
-        if device.gate == rail and device.source == device.drain and device.name.upper().startswith("XMD"):
+        if device.gate == rail and device.source == device.drain:
             if (device.finger_width_nm, device.length_nm) != (finger_width, length):
                 raise PatternError(f"{name}: dummy {device.name} is {device.finger_width_nm} x {device.length_nm} nm, "
                                    f"the row draws {finger_width} x {length} nm")

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from ..cell import Cell
-from ..geometry import Rect, GridError
+from ..geometry import GridError, Rect, snap_up
 from ..technology import MAGIC_VIA_NM, MOS_LAYERS, rule
 
 DUMMY = "D"
@@ -79,6 +79,8 @@ def next_net(pattern, devices, index, left):
 
 
 def check_devices(pattern, devices):
+    if not set(pattern) - {DUMMY}:
+        raise PatternError(f"pattern {pattern} holds no device")
     for letter in pattern:
         if letter != DUMMY and letter not in devices:
             raise PatternError(f"pattern {pattern} names device {letter}, which is not given")
@@ -142,8 +144,7 @@ def mos_row(name, kind, pattern, devices, rail=None):
         cell.via("m1", "m2", centre, (bottom + top) // 2)
 
     # Gates with a contact pad above the strip
-    pad_half = max(length, contact + 2 * rule("poly_around_contact")) // 2
-    pad_half += pad_half % 5
+    pad_half = snap_up(max(length, contact + 2 * rule("poly_around_contact")) // 2)
     contact_bottom = width + 220
     for index, net in enumerate(gates):
         left = gate_left[index]
