@@ -80,7 +80,7 @@ Without mismatch, every offset is below 0.1 uV and every ratio error below 1e-5 
 Cross-check with Pelgrom
 ------------------------
 
-``tests/test_pelgrom.py`` reads A_VT and A_beta from the kit's mismatch library and compares the offset and ratio sigma of the schematic netlists with a Pelgrom estimate at the simulated gm/ID. A ratio outside 0.7 to 1.4 fails, which catches a factor of 2.
+``tests/test_pelgrom.py`` reads A_VT and A_beta from the kit's mismatch library and compares the offset and ratio sigma of the schematic netlists with a Pelgrom estimate at the simulated gm/ID. A ratio outside 0.7 to 1.4 fails, which catches a factor of 2. The table gives what ``python3 -m pytest -s tests/test_pelgrom.py`` printed at commit 63fcf50.
 
 .. list-table::
    :header-rows: 1
