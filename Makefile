@@ -1,7 +1,9 @@
 # Cleat build
 
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

@@ -12,9 +12,11 @@ from pathlib import Path
 
 import pytest
 
+from cleat.netlist import device, parse_number, read_devices
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "pelgrom"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MISMATCH_FILE = KIT / "models" / "sg13g2_moslv_mismatch.lib"
 DRAW_FILE = KIT / "models" / "sg13g2_moslv_mod_mismatch.lib"
 
@@ -37,7 +39,6 @@ MIRRORS = {"gallery_nmos_mirror": "nmos_mirror", "gallery_pmos_mirror": "pmos_mi
 
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|aborted|failed!|no such vector|could not find")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 @dataclass(frozen=True)
@@ -47,17 +48,17 @@ class Mismatch:
 
 
 @dataclass(frozen=True)
-class Device:
+class Size:
     width: float
     length: float
     multiplier: float
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SCALE.get(match[2], 1)
+    try:
+        return parse_number(text)
+    except ValueError as error:
+        raise ValueError(f"{text!r} is not a SPICE number") from error
 
 
 # Kit mismatch parameters
@@ -128,15 +129,12 @@ def netlist(cell):
 
 
 def matched_devices(cell):
-    """(kind, first, second): XM1 and XM2 of the cell, the pair's halves or the mirror's reference and output."""
-    found = {}
-    for name, model, rest in re.findall(r"(?im)^(XM[12])\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\s+(.*)$", netlist(cell).read_text()):
-        values = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", rest)}
-        device = Device(spice_number(values["w"]) * 1e6, spice_number(values["l"]) * 1e6, spice_number(values.get("m", "1")))
-        found[name.upper()] = (model.lower(), device)
-    assert set(found) == {"XM1", "XM2"}, f"{netlist(cell)} lacks XM1 or XM2"
-    assert found["XM1"][0] == found["XM2"][0], f"{netlist(cell)} matches an nMOS with a pMOS"
-    return found["XM1"][0], found["XM1"][1], found["XM2"][1]
+    """(kind, first, second): M1 and M2 of the cell, the pair's halves or the mirror's reference and output."""
+    devices = read_devices(netlist(cell), cell)
+    first, second = device(devices, "M1"), device(devices, "M2")
+    assert first.kind == second.kind, f"{netlist(cell)} matches an nMOS with a pMOS"
+    sizes = [Size(one.number("w") * 1e6, one.number("l") * 1e6, one.multiplier) for one in (first, second)]
+    return first.kind, sizes[0], sizes[1]
 
 
 # Simulation set-up
@@ -176,7 +174,8 @@ def simulate(bench, corner, seed, folder, spice_init):
 
     # Run ngspice
     environment = os.environ | {"SPICE_USERINIT_DIR": str(spice_init)}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=300)
     log = folder / "run.log"
     log.write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"ngspice exited with {done.returncode}; see {log}"
@@ -221,43 +220,32 @@ def sample_sigma(samples, name, bench):
     return statistics.stdev(values)
 
 
-@pytest.mark.parametrize("cell", PAIRS)
-def test_pair_offset_follows_pelgrom(runs, cell):
-    prefix = PAIRS[cell]
-    nominal, samples = runs["pair_offset"]
+# Cell, bench, figure, estimate, unit scale and name
+COMPARISONS = {
+    "gallery_pmos_pair": ("pair_offset", "pmos_pair", "offset_v", pair_offset_sigma, 1e3, "mV", "offset"),
+    "gallery_nmos_pair": ("pair_offset", "nmos_pair", "offset_v", pair_offset_sigma, 1e3, "mV", "offset"),
+    "gallery_nmos_mirror": ("mirror_ratio", "nmos_mirror", "ratio_error", mirror_ratio_sigma, 100, "%", "ratio error"),
+    "gallery_pmos_mirror": ("mirror_ratio", "pmos_mirror", "ratio_error", mirror_ratio_sigma, 100, "%", "ratio error"),
+}
+
+
+@pytest.mark.parametrize("cell", COMPARISONS)
+def test_matching_follows_pelgrom(runs, cell):
+    bench, prefix, name, estimator, scale, unit, what = COMPARISONS[cell]
+    nominal, samples = runs[bench]
     kind, first, second = matched_devices(cell)
     mismatch = kit_mismatch()[kind]
 
     # Estimate at the nominal gm/ID
-    gm_id = figure(nominal, f"{prefix}_gm_id", "pair_offset without mismatch")
-    estimate = pair_offset_sigma(mismatch, first, second, gm_id)
+    gm_id = figure(nominal, f"{prefix}_gm_id", f"{bench} without mismatch")
+    estimate = estimator(mismatch, first, second, gm_id)
     print(f"pelgrom: {cell}: A_VT {mismatch.a_vt * 1e3:.2f} mV um, A_beta {mismatch.a_beta * 100:.2f} % um, "
-          f"W L {first.width * first.length:.3g} um2, gm/ID {gm_id:.2f}")
+          f"W L {first.width * first.length:.3g} and {second.width * second.length:.3g} um2, gm/ID {gm_id:.2f}")
 
     # Compare with the samples
-    simulated = sample_sigma(samples, f"{prefix}_offset_v", "pair_offset")
-    print(f"pelgrom: {cell}: offset sigma {simulated * 1e3:.3f} mV over {len(samples)} samples, "
-          f"estimate {estimate * 1e3:.3f} mV, ratio {simulated / estimate:.2f}")
-    assert agrees(simulated, estimate), f"{cell}: simulated {simulated:.4g} V against {estimate:.4g} V, outside {WINDOW}"
-
-
-@pytest.mark.parametrize("cell", MIRRORS)
-def test_mirror_ratio_follows_pelgrom(runs, cell):
-    prefix = MIRRORS[cell]
-    nominal, samples = runs["mirror_ratio"]
-    kind, reference, output = matched_devices(cell)
-    mismatch = kit_mismatch()[kind]
-
-    # Estimate at the nominal gm/ID
-    gm_id = figure(nominal, f"{prefix}_gm_id", "mirror_ratio without mismatch")
-    estimate = mirror_ratio_sigma(mismatch, reference, output, gm_id)
-    print(f"pelgrom: {cell}: A_VT {mismatch.a_vt * 1e3:.2f} mV um, A_beta {mismatch.a_beta * 100:.2f} % um, "
-          f"W L {reference.width * reference.length:.3g} and {output.width * output.length:.3g} um2, gm/ID {gm_id:.2f}")
-
-    # Compare with the samples
-    simulated = sample_sigma(samples, f"{prefix}_ratio_error", "mirror_ratio")
-    print(f"pelgrom: {cell}: ratio error sigma {simulated * 100:.3f} % over {len(samples)} samples, "
-          f"estimate {estimate * 100:.3f} %, ratio {simulated / estimate:.2f}")
+    simulated = sample_sigma(samples, f"{prefix}_{name}", bench)
+    print(f"pelgrom: {cell}: {what} sigma {simulated * scale:.3f} {unit} over {len(samples)} samples, "
+          f"estimate {estimate * scale:.3f} {unit}, ratio {simulated / estimate:.2f}")
     assert agrees(simulated, estimate), f"{cell}: simulated {simulated:.4g} against {estimate:.4g}, outside {WINDOW}"
 
 
@@ -272,16 +260,16 @@ def test_window_refuses_just_outside():
 
 def test_estimate_by_hand():
     # Check the pMOS pair's VT term: 2.2 mV um * sqrt(2 / 10 um2) = 0.984 mV
-    device = Device(width=40, length=0.25, multiplier=1)
+    device = Size(width=40, length=0.25, multiplier=1)
     offset = pair_offset_sigma(Mismatch(a_vt=2.2e-3, a_beta=0), device, device, gm_id=14)
     print(f"pelgrom: hand case offset {offset * 1e3:.4f} mV")
     assert offset == pytest.approx(0.98387e-3, rel=1e-4)
 
     # Check that m parallel devices count as m times the area
-    assert device_sigma(2.2e-3, Device(width=10, length=0.25, multiplier=4)) == pytest.approx(device_sigma(2.2e-3, device))
+    assert device_sigma(2.2e-3, Size(width=10, length=0.25, multiplier=4)) == pytest.approx(device_sigma(2.2e-3, device))
 
     # Check the beta term of a 1:2 mirror: 0.5 % um * sqrt(1/4 + 1/8 um-2)
-    reference, output = Device(width=4, length=1, multiplier=1), Device(width=8, length=1, multiplier=1)
+    reference, output = Size(width=4, length=1, multiplier=1), Size(width=8, length=1, multiplier=1)
     ratio = mirror_ratio_sigma(Mismatch(a_vt=0, a_beta=0.005), reference, output, gm_id=13)
     assert ratio == pytest.approx(0.005 * math.sqrt(0.375), rel=1e-9)
 
