@@ -40,19 +40,19 @@ class Device:
     def length_nm(self):
         return to_nm(self.number("l") * 1e6, f"{self.name} l")
 
-    @property
-    def fingers(self):
-        count = self.number("ng", 1)
+    def whole_number(self, key, what):
+        count = self.number(key, 1)
         if count != int(count) or count < 1:
-            raise NetlistError(f"{self.name} has ng={count}, which is no whole number of fingers")
+            raise NetlistError(f"{self.name} has {key}={count}, which is no whole number of {what}")
         return int(count)
 
     @property
+    def fingers(self):
+        return self.whole_number("ng", "fingers")
+
+    @property
     def multiplier(self):
-        count = self.number("m", 1)
-        if count != int(count) or count < 1:
-            raise NetlistError(f"{self.name} has m={count}, which is no whole number of devices")
-        return int(count)
+        return self.whole_number("m", "devices")
 
     @property
     def finger_width_nm(self):
