@@ -129,7 +129,7 @@ def read_devices(path, subcircuit=None):
         model = positional[-1]
         if model.lower() in MOS_MODELS and len(positional) != 6:
             raise NetlistError(f"{path}: {name} is a MOS device and needs four nodes: '{line}'")
-        device = Device(name, positional[1:-1], positional[-1], {key.lower(): value for key, value in parameters.items()})
+        device = Device(name, positional[1:-1], model, {key.lower(): value for key, value in parameters.items()})
         devices[name] = device
         if name[0] in "xX":
             devices.setdefault(name[1:], device)

@@ -338,3 +338,11 @@ def test_gallery_pair_refuses_fingers_that_do_not_split_over_rows(monkeypatch):
     monkeypatch.setattr(recipe, "NETLISTS", CASES)
     with pytest.raises((PatternError, SystemExit)):
         recipe.pair("odd_finger_pair")
+
+
+def test_gallery_pair_refuses_unequal_multipliers(monkeypatch):
+    print("gallery: a pair whose M2 has m=2 is refused")
+    recipe = gallery()
+    monkeypatch.setattr(recipe, "NETLISTS", CASES)
+    with pytest.raises(SystemExit, match="M1 and M2 differ"):
+        recipe.pair("unequal_multiplier_pair")

@@ -19,10 +19,14 @@ def schematic(cell):
     return read_devices(NETLISTS / f"{cell}.spice", cell)
 
 
+def drawn_size(device):
+    return (device.finger_width_nm, device.length_nm, device.fingers, device.multiplier)
+
+
 def pair(cell, rows=2):
     devices = schematic(cell)
     first, second = device(devices, "M1"), device(devices, "M2")
-    if (first.finger_width_nm, first.length_nm, first.fingers) != (second.finger_width_nm, second.length_nm, second.fingers):
+    if drawn_size(first) != drawn_size(second):
         raise SystemExit(f"{cell}: M1 and M2 differ in size")
     if first.source != second.source:
         raise SystemExit(f"{cell}: M1 and M2 share no source")

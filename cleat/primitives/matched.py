@@ -96,12 +96,12 @@ def current_mirror(name, kind, reference, outputs, source, fingers, width, lengt
     devices = {"A": Finger(reference["gate"], source, reference["drain"], width, length)}
     letters = "BCEFGH"
     pattern_left, pattern_right = "", ""
+    if len(outputs) > len(letters):
+        raise PatternError(f"{name}: a mirror takes at most {len(letters)} outputs, not {len(outputs)}")
     for letter, output in zip(letters, outputs):
         devices[letter] = Finger(output["gate"], source, output["drain"], width, length)
     if fingers["A"] < 2 or fingers["A"] % 2:
         raise PatternError(f"{name}: the reference needs an even number of fingers, at least 2")
-    if len(outputs) > len(letters):
-        raise PatternError(f"{name}: a mirror takes at most {len(letters)} outputs, not {len(outputs)}")
     centre = "A" * fingers["A"]
     for letter, _ in zip(letters, outputs):
         count = fingers[letter]
