@@ -1,6 +1,7 @@
 # Matched group tests
 
 import importlib.util
+import re
 from fractions import Fraction
 from pathlib import Path
 
@@ -10,8 +11,8 @@ from cleat.checks.guard_rings import check
 from cleat.geometry import Rect
 from cleat.magic import build
 from cleat.netlist import Device
-from cleat.primitives.matched import check_dummies, current_mirror, diff_pair, matched_group
-from cleat.primitives.mos_row import DUMMY, Finger, PatternError
+from cleat.primitives.matched import check_dummies, current_mirror, diff_pair, matched_group, spread
+from cleat.primitives.mos_row import DUMMY, Finger, PatternError, mos_row
 from cleat.technology import MOS_LAYERS, area_rule
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -346,3 +347,63 @@ def test_gallery_pair_refuses_unequal_multipliers(monkeypatch):
     monkeypatch.setattr(recipe, "NETLISTS", CASES)
     with pytest.raises(SystemExit, match="M1 and M2 differ"):
         recipe.pair("unequal_multiplier_pair")
+
+
+def pattern_centroid(patterns, letter):
+    # Mean position of a device's fingers, rows and columns measured from the group's centre
+    places = [(row - (len(patterns) - 1) / 2, column - (len(pattern) - 1) / 2)
+              for row, pattern in enumerate(patterns) for column, one in enumerate(pattern) if one == letter]
+    return (sum(row for row, _ in places) / len(places), sum(column for _, column in places) / len(places))
+
+
+def test_spread_keeps_every_finger_and_centres_each_device():
+    print("spread: 44, 44, 4, 4 and 2 fingers over four rows")
+    fingers = {"A": 44, "B": 44, "T": 4, "U": 4, "R": 2}
+    patterns = spread(fingers, 4)
+    for pattern in patterns:
+        print(f"  {pattern}")
+        assert pattern[0] == DUMMY and pattern[-1] == DUMMY
+
+    # Check the counts and that every run of a device is an even number of fingers
+    body = "".join(pattern[1:-1] for pattern in patterns)
+    assert {letter: body.count(letter) for letter in fingers} == fingers
+    for pattern in patterns:
+        runs = re.findall(r"((.)\2*)", pattern[1:-1])
+        assert all(len(run) % 2 == 0 for run, _ in runs), pattern
+
+    # Check the two large devices sit within one finger of the centre
+    for letter in "AB":
+        row, column = pattern_centroid(patterns, letter)
+        print(f"  {letter}: centroid {row:+.2f} rows, {column:+.2f} fingers")
+        assert abs(row) <= 0.5 and abs(column) <= 1.0
+
+
+def test_spread_draws_a_row_whose_shared_diffusions_hold():
+    print("spread: the patterns of a shared-source group draw as rows")
+    devices = {letter: Finger("G", "VSS", f"OUT{letter}", WIDTH, LENGTH) for letter in "ABC"}
+    cell, rows, _ = matched_group("spread", "nmos", spread({"A": 8, "B": 8, "C": 2}, 2), devices, {})
+    assert all(net == "VSS" for row, _ in rows for net in row.diffusion_nets[1::2])
+
+
+def test_spread_refuses_odd_and_missing_counts():
+    print("spread: an odd finger count, a count of zero and zero rows fail")
+    for fingers, rows, message in [({"A": 4, "B": 3}, 2, "B has 3 fingers"), ({"A": 0}, 1, "A has 0 fingers"),
+                                   ({"A": 4}, 0, "at least one row")]:
+        with pytest.raises(PatternError, match=message):
+            spread(fingers, rows)
+
+
+def test_rail_track_between_the_first_two_signal_tracks():
+    print("rail_between: a row of two drains on one source puts the source track between the drain tracks")
+    devices = {"A": Finger("G", "VSS", "FN", WIDTH, LENGTH), "B": Finger("G", "VSS", "FP", WIDTH, LENGTH)}
+    plain = mos_row("plain", "nmos", "DAABBD", devices)
+    split = mos_row("split", "nmos", "DAABBD", devices, rail_between=True)
+
+    # Order the diffusion tracks from the diffusion down
+    def order(row):
+        tracks = {net: rect.top for net, rects in row.tracks.items() for rect in rects if rect.top < 0}
+        return sorted(tracks, key=lambda net: -tracks[net])
+
+    print(f"  plain {order(plain)}, split {order(split)}")
+    assert order(plain) == ["VSS", "FN", "FP"]
+    assert order(split) == ["FN", "VSS", "FP"]

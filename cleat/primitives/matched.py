@@ -10,7 +10,7 @@ ROW_GAP = 600
 RING_CLEARANCE = 500
 
 
-def matched_group(name, kind, patterns, devices, ports, guard=True):
+def matched_group(name, kind, patterns, devices, ports, guard=True, rail_between=False):
     layers = MOS_LAYERS[kind]
     rail = layers["off_rail"]
     cell = Cell(name)
@@ -19,7 +19,7 @@ def matched_group(name, kind, patterns, devices, ports, guard=True):
     rows = []
     y = 0
     for index, pattern in enumerate(patterns):
-        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail)
+        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail, rail_between)
         lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
         offset = y - lowest
         cell.place(row.cell, 0, offset)
@@ -111,6 +111,35 @@ def current_mirror(name, kind, reference, outputs, source, fingers, width, lengt
         pattern_right = pattern_right + letter * (count // 2)
     pattern = DUMMY + pattern_left + centre + pattern_right + DUMMY
     return matched_group(name, kind, [pattern], devices, ports)
+
+
+def spread(fingers, rows):
+    # Deal each device's pairs of fingers over the rows, then space them evenly along each row and reverse
+    # every second row, so that every device's centroid sits near the centre of the group
+    for letter, count in fingers.items():
+        if count < 2 or count % 2:
+            raise PatternError(f"device {letter} has {count} fingers; spread takes an even number, at least 2")
+    if rows < 1:
+        raise PatternError(f"spread needs at least one row, not {rows}")
+
+    # Deal pairs round the rows
+    dealt = [{} for _ in range(rows)]
+    row = 0
+    for letter in sorted(fingers, key=lambda one: (-fingers[one], one)):
+        for _ in range(fingers[letter] // 2):
+            dealt[row][letter] = dealt[row].get(letter, 0) + 1
+            row = (row + 1) % rows
+
+    # Order each row by the position of each pair within its device
+    patterns = []
+    for index, counts in enumerate(dealt):
+        slots = sorted(((number + 0.5) / count, letter) for letter, count in counts.items()
+                       for number in range(count))
+        body = "".join(letter * 2 for _, letter in slots)
+        if index % 2:
+            body = body[::-1]
+        patterns.append(DUMMY + body + DUMMY)
+    return patterns
 
 
 def drawn_dummies(rows):
