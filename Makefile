@@ -11,13 +11,18 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
+# Benches are top levels, and find the block symbols from the project's root
+XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 0; append XSCHEM_LIBRARY_PATH :[pwd]'
+
 GALLERY := gallery_pmos_pair gallery_nmos_pair gallery_nmos_mirror gallery_pmos_mirror
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
 GALLERY_GDS := $(GALLERY:%=build/gds/%.gds)
 
-.PHONY: all install netlists gallery check-rings signoff signoff-gallery test clean
+.PHONY: all install netlists gallery ota_fc benches check-rings signoff signoff-gallery signoff-residue-amp \
+	signoff-full test clean
 
-all: gallery
+all: gallery ota_fc benches
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -28,19 +33,42 @@ build/netlist/%.spice: blocks/gallery/%.sch
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
-netlists: $(GALLERY_NETLISTS)
+build/netlist/ota_fc.spice: blocks/ota_fc/ota_fc.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N ota_fc.spice $<
+	@grep -q '^.subckt ota_fc ' $@ || { echo "xschem wrote no subcircuit ota_fc into $@"; exit 1; }
+
+netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice
+
+# Bench decks from the bench schematics
+build/bench/%.spice: benches/%.sch blocks/ota_fc/ota_fc.sym
+	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
+	$(XSCHEM_BENCH) -o build/bench -N $*.spice $<
+	@grep -q '^.control' $@ || { echo "xschem wrote no control section into $@"; exit 1; }
+
+benches: build/bench/ota_ac.spice
 
 # Layouts from the recipes
 gallery: $(GALLERY_NETLISTS)
 	$(PYTHON) blocks/gallery/layout.py
 
-check-rings: gallery
-	@for cell in $(GALLERY); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
+ota_fc: build/netlist/ota_fc.spice
+	$(PYTHON) blocks/ota_fc/layout.py
+
+check-rings: gallery ota_fc
+	@for cell in $(GALLERY) ota_fc; do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
-signoff: install signoff-gallery
+signoff-residue-amp: ota_fc benches check-rings
+	signoff run signoff/residue_amp_short.toml
+
+signoff: install signoff-gallery signoff-residue-amp
+
+# The full specification, which a release needs; it takes hours on two cores
+signoff-full: install ota_fc benches check-rings
+	signoff run signoff/residue_amp.toml
 
 # Run each step with its wall time
 test: install
@@ -48,6 +76,8 @@ test: install
 	  echo "test: pytest took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-gallery || exit 1; \
 	  echo "test: gallery build and sign-off took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-residue-amp || exit 1; \
+	  echo "test: residue amplifier build and short-form sign-off took $$(( $$(date +%s) - start )) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
