@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`). The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
@@ -22,8 +22,9 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python dependencies, builds every netlist and layout from source and runs `signoff run` on the primitive gallery |
-| `make test` | runs the tests, then the gallery build and sign-off, then prints `signoff/pending` |
+| `make signoff` | installs the Python dependencies, builds every netlist, bench deck and layout from source and runs `signoff run` on the primitive gallery and on the short form of the residue amplifier |
+| `make test` | runs the tests, then the gallery and the residue amplifier builds and sign-offs, then prints `signoff/pending` |
+| `make signoff-full` | runs the full specification of the residue amplifier, which a release needs |
 
 `.ci/run` calls `make test` with an empty home folder.
 
@@ -32,8 +33,11 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 1. You draw the schematic in xschem under `blocks/`. Device sizes live there only.
 2. The build netlists it into `build/netlist/CELL.spice`.
 3. The cell's recipe (`layout.py`) reads each device's width, length and finger count from that netlist by instance name and calls the primitives.
-4. `cleat.magic.build` writes `build/tcl/CELL.tcl`, runs Magic in batch and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`.
-5. `signoff run` checks the GDS against the netlist.
+4. A block of several groups is joined by `cleat.assembly`, which places the groups and runs one Metal5 trunk per shared net, with Metal4 stubs from each group's Metal3 columns and from each guard ring.
+5. `cleat.magic.build` writes `build/tcl/CELL.tcl`, runs Magic in batch and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`.
+6. `signoff run` checks the GDS against the netlist.
+
+Bench schematics under `benches/` are netlisted into `build/bench/BENCH.spice`, and signoff runs them on the extracted cells.
 
 ## Primitives
 
@@ -43,12 +47,13 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 | `diff_pair` | two rows, ABBA over BAAB, with end dummies, Metal3 columns joining the rows and a guard ring |
 | `current_mirror` | one row with the reference in the middle and the outputs split symmetrically on both sides, end dummies and a guard ring |
 | `guard_ring` | a closed, contacted ring of substrate tie (around nMOS) or n-well tie (around pMOS) with its Metal1 strap |
+| `matched_group` with `spread` | rows of several devices that share a source, each device's pairs of fingers spread over the rows and along them so that every centroid sits near the group's centre |
 
 In a pattern string each letter is one finger of a device and `D` is a dummy. Neighbouring fingers share a diffusion, so the pattern must let every shared diffusion carry one net. A dummy has its gate on the rail that turns it off and both diffusions on its neighbour's net, so it joins no two nets. LVS keeps such a dummy as a device, so the schematic lists the dummies too (instances named `MD...`), and the recipe fails when the drawn dummies and the listed ones differ.
 
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery and on `ota_fc`.
 
 ## Layout of the repository
 
@@ -57,6 +62,6 @@ In a pattern string each letter is one finger of a device and `D` is a dummy. Ne
 | `cleat/` | the library: technology, geometry, Tcl writer, Magic runner, netlist reader, primitives, checks |
 | `blocks/` | schematics and layout recipes |
 | `benches/` | ngspice benches |
-| `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`primitives.toml`, `residue_amp.toml`, `residue_amp_short.toml` and the design file they share), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files from elsewhere and `faults/` for the planted patches |
-| `doc/` | design review and datasheets |
+| `doc/` | design review, datasheets, their pictures and the scripts that draw them (`doc/scripts/`, which need the `doc` extra: `pip install -e '.[doc]'`) |
