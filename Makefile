@@ -19,7 +19,7 @@ GALLERY := gallery_pmos_pair gallery_nmos_pair gallery_nmos_mirror gallery_pmos_
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
 GALLERY_GDS := $(GALLERY:%=build/gds/%.gds)
 
-.PHONY: all install netlists gallery ota_fc benches check-rings signoff signoff-gallery signoff-residue-amp \
+.PHONY: all install netlists gallery ota_fc benches check-rings check-rings-ota signoff signoff-gallery signoff-residue-amp \
 	signoff-full test clean
 
 all: gallery ota_fc benches
@@ -55,19 +55,22 @@ gallery: $(GALLERY_NETLISTS)
 ota_fc: build/netlist/ota_fc.spice
 	$(PYTHON) blocks/ota_fc/layout.py
 
-check-rings: gallery ota_fc
-	@for cell in $(GALLERY) ota_fc; do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
+check-rings: gallery
+	@for cell in $(GALLERY); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
+
+check-rings-ota: ota_fc
+	$(PYTHON) -m cleat.checks.guard_rings build/gds/ota_fc.gds ota_fc
 
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
-signoff-residue-amp: ota_fc benches check-rings
+signoff-residue-amp: ota_fc benches check-rings-ota
 	signoff run signoff/residue_amp_short.toml
 
 signoff: install signoff-gallery signoff-residue-amp
 
 # The full specification, which a release needs; it takes hours on two cores
-signoff-full: install ota_fc benches check-rings
+signoff-full: install ota_fc benches check-rings-ota
 	signoff run signoff/residue_amp.toml
 
 # Run each step with its wall time

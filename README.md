@@ -53,7 +53,7 @@ In a pattern string each letter is one finger of a device and `D` is a dummy. Ne
 
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery and on `ota_fc`.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery and `make check-rings-ota` on `ota_fc`.
 
 ## Layout of the repository
 
