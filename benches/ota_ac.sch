@@ -53,9 +53,13 @@ Eservo SERVO_IN 0 OUTN OUTP 1
 Lservo SERVO_IN SERVO 1e9
 Cservo SERVO 0 1
 Vac AC 0 dc 0 ac 1
-Einp INP 0 vol='vcmi + 0.5 * v(SERVO) + 0.5 * v(AC)'
-Einn INN 0 vol='vcmi - 0.5 * v(SERVO) - 0.5 * v(AC)'
 "}
+C {bsource.sym} -500 -80 0 0 {name=Binp VAR=V FUNC="vcmi + 0.5 * v(SERVO) + 0.5 * v(AC)" m=1}
+C {lab_pin.sym} -500 -110 0 0 {name=l27 lab=INP}
+C {lab_pin.sym} -500 -50 0 0 {name=l28 lab=0}
+C {bsource.sym} -600 -80 0 0 {name=Binn VAR=V FUNC="vcmi - 0.5 * v(SERVO) - 0.5 * v(AC)" m=1}
+C {lab_pin.sym} -600 -110 0 0 {name=l29 lab=INN}
+C {lab_pin.sym} -600 -50 0 0 {name=l30 lab=0}
 C {code_shown.sym} 600 -350 0 0 {name=MEASURE only_toplevel=true value="
 .control
 * Operating point
@@ -67,10 +71,17 @@ print supply_current_a output_common_mode_v
 * Differential gain, unity-gain frequency and phase margin
 ac dec 40 10 10g
 let gain = v(outp) - v(outn)
+let gain_real = real(gain)
+let gain_phase = cph(gain)
 meas ac dc_gain_db find vdb(gain) at=1k
+meas ac dc_gain_real find gain_real at=1k
+meas ac dc_phase_rad find gain_phase at=1k
 meas ac gbw_hz when vdb(gain)=0 fall=1
-meas ac gain_phase_rad find vp(gain) at=gbw_hz
-let phase_margin_deg = 180 + gain_phase_rad * 180 / pi
+meas ac gain_phase_rad find gain_phase at=gbw_hz
+
+* Count the margin from the phase lost since DC, which no wrap of the phase can hide, and take 180 deg off
+* an op-amp that inverts, because the MDAC would then feed it back positively
+let phase_margin_deg = 180 - (dc_phase_rad - gain_phase_rad) * 180 / pi - 180 * (dc_gain_real lt 0)
 print dc_gain_db gbw_hz phase_margin_deg
 
 * CMFB loop, voltage injection then current injection
@@ -86,10 +97,14 @@ ac dec 40 10 10g
 let voltage_ratio = -ac2.v(cmfb_out) / ac2.v(cmfb_in)
 let current_ratio = -ac3.i(vbreak) / (1 + ac3.i(vbreak))
 let cm_loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let cm_loop_real = real(cm_loop)
+let cm_loop_phase = cph(cm_loop)
 meas ac cm_dc_gain_db find vdb(cm_loop) at=1k
+meas ac cm_dc_real find cm_loop_real at=1k
+meas ac cm_dc_phase_rad find cm_loop_phase at=1k
 meas ac cm_ugf_hz when vdb(cm_loop)=0 fall=1
-meas ac cm_phase_rad find vp(cm_loop) at=cm_ugf_hz
-let cm_phase_margin_deg = 180 + cm_phase_rad * 180 / pi
+meas ac cm_phase_rad find cm_loop_phase at=cm_ugf_hz
+let cm_phase_margin_deg = 180 - (cm_dc_phase_rad - cm_phase_rad) * 180 / pi - 180 * (cm_dc_real lt 0)
 print cm_dc_gain_db cm_ugf_hz cm_phase_margin_deg
 .endc
 "}

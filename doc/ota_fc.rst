@@ -228,6 +228,8 @@ The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at co
      - 54.4 deg
      - ff_cold_1v2
 
+The bench of that commit took the phase margin as 180 deg plus the wrapped phase at the crossing. The bench now counts the phase lost since 1 kHz and takes 180 deg off an op-amp that inverts, so that no wrap of the phase can pass a wrong sense. On the short form it reads within 0.1 deg of the table (62.37 deg against 62.33 deg at tt_1v2, ``signoff sim signoff/residue_amp_short.toml ota_ac``).
+
 Every row holds at every corner, but the margins are thin. The GBW at ss_hot is 4 % above its limit and the phase margin 1.7 deg above its own. The supply current reaches 287 uA at ff_cold_1v2 and 282 uA at ff_hot, above the design target of 280 uA and below the limit of 300 uA. The design sums to 265 uA (170 uA of tail, 50 uA of loads, 20 uA of common-mode feedback and 25 uA of bias with IREF). The extra current at the fast corners comes from channel-length modulation in the tail, which has no room for a cascode at 1.08 V.
 
 .. image:: pictures/ota_fc_bode_tt.png
@@ -250,7 +252,28 @@ The fault ``short_cascode`` (``tests/faults/short_cascode.patch``) gives the nMO
 Checks of the bench
 -------------------
 
-The tests in ``tests/test_ota_ac_bench.py`` run the ota_ac deck on linear stand-ins of ota_fc whose gain, poles and common-mode loop are known in closed form, and compare what the bench reads.
+The tests in ``tests/test_ota_ac_bench.py`` run the ota_ac deck on stand-ins of ota_fc built from ideal elements (``tests/cases/ota_ac/``), whose response is known in closed form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-in
+     - closed form
+     - bench
+   * - two poles, 45.1 dB, 1.47 and 530 MHz
+     - 45.105 dB, 241.43 MHz, 65.88 deg
+     - 45.105 dB, 241.49 MHz, 65.88 deg
+   * - common-mode loop, ideal break point
+     - 109.32 MHz, 56.29 deg
+     - 109.35 MHz, 56.29 deg
+   * - common-mode loop, 20 kOhm on both sides of the break
+     - 61.80 MHz, 70.15 deg
+     - 61.82 MHz, 70.14 deg
+   * - outputs swapped, so that the op-amp inverts
+     - no margin
+     - about -114 deg
+
+The loaded case tells the double injection from a voltage injection alone, which would read 115.4 deg there. A stand-in without the port CMFB_IN and a bench output with a garbled figure line each fail with a message. The figures are from ``python3 -m pytest tests/test_ota_ac_bench.py -s``.
 
 Not characterised yet
 ---------------------
