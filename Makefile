@@ -41,7 +41,7 @@ build/netlist/ota_fc.spice: blocks/ota_fc/ota_fc.sch
 netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice
 
 # Bench decks from the bench schematics
-build/bench/%.spice: benches/%.sch blocks/ota_fc/ota_fc.sym
+build/bench/%.spice: benches/%.sch blocks/ota_fc/ota_fc.sym blocks/ota_fc/ota_fc.sch
 	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
 	$(XSCHEM_BENCH) -o build/bench -N $*.spice $<
 	@grep -q '^.control' $@ || { echo "xschem wrote no control section into $@"; exit 1; }

@@ -13,6 +13,8 @@ from cleat.magic import build
 from cleat.netlist import Device
 from cleat.primitives.matched import check_dummies, current_mirror, diff_pair, matched_group, spread
 from cleat.primitives.mos_row import DUMMY, Finger, PatternError, mos_row
+from cleat.netlist import read_devices
+from cleat.recipe import RecipeError, group
 from cleat.technology import MOS_LAYERS, area_rule
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -337,7 +339,7 @@ def test_gallery_pair_refuses_fingers_that_do_not_split_over_rows(monkeypatch):
     print("gallery: a pair with ng=5 over two rows is refused")
     recipe = gallery()
     monkeypatch.setattr(recipe, "NETLISTS", CASES)
-    with pytest.raises((PatternError, SystemExit)):
+    with pytest.raises(RecipeError, match="does not split into 2 equal rows"):
         recipe.pair("odd_finger_pair")
 
 
@@ -345,7 +347,7 @@ def test_gallery_pair_refuses_unequal_multipliers(monkeypatch):
     print("gallery: a pair whose M2 has m=2 is refused")
     recipe = gallery()
     monkeypatch.setattr(recipe, "NETLISTS", CASES)
-    with pytest.raises(SystemExit, match="M1 and M2 differ"):
+    with pytest.raises(RecipeError, match="M1 and M2 differ"):
         recipe.pair("unequal_multiplier_pair")
 
 
@@ -393,17 +395,50 @@ def test_spread_refuses_odd_and_missing_counts():
             spread(fingers, rows)
 
 
-def test_rail_track_between_the_first_two_signal_tracks():
-    print("rail_between: a row of two drains on one source puts the source track between the drain tracks")
-    devices = {"A": Finger("G", "VSS", "FN", WIDTH, LENGTH), "B": Finger("G", "VSS", "FP", WIDTH, LENGTH)}
-    plain = mos_row("plain", "nmos", "DAABBD", devices)
-    split = mos_row("split", "nmos", "DAABBD", devices, rail_between=True)
-
+def diffusion_track_order(row):
     # Order the diffusion tracks from the diffusion down
-    def order(row):
-        tracks = {net: rect.top for net, rects in row.tracks.items() for rect in rects if rect.top < 0}
-        return sorted(tracks, key=lambda net: -tracks[net])
+    tracks = {net: rect.top for net, rects in row.tracks.items() for rect in rects if rect.top < 0}
+    return sorted(tracks, key=lambda net: -tracks[net])
 
-    print(f"  plain {order(plain)}, split {order(split)}")
-    assert order(plain) == ["VSS", "FN", "FP"]
-    assert order(split) == ["FN", "VSS", "FP"]
+
+def test_rail_track_runs_between_the_nets_kept_apart():
+    print("apart: the source track runs between the two drains named, wherever they come in the row")
+    devices = {"A": Finger("G", "VSS", "FN", WIDTH, LENGTH), "B": Finger("G", "VSS", "FP", WIDTH, LENGTH),
+               "T": Finger("G", "VSS", "TAIL", WIDTH, LENGTH)}
+    plain = mos_row("plain", "nmos", "DAABBD", devices)
+    split = mos_row("split", "nmos", "DAABBD", devices, apart=("FN", "FP"))
+    print(f"  plain {diffusion_track_order(plain)}, split {diffusion_track_order(split)}")
+    assert diffusion_track_order(plain) == ["VSS", "FN", "FP"]
+    assert diffusion_track_order(split) == ["FN", "VSS", "FP"]
+
+    # Check a pair named after another net, in both orders
+    for apart, expected in [(("FN", "FP"), ["FN", "VSS", "FP", "TAIL"]), (("FP", "FN"), ["FP", "VSS", "FN", "TAIL"])]:
+        row = mos_row("late", "nmos", "DTTAABBD", devices, apart=apart)
+        print(f"  apart {apart}: {diffusion_track_order(row)}")
+        assert diffusion_track_order(row) == expected
+
+    # Leave a row alone that lacks one of the nets
+    row = mos_row("half", "nmos", "DTTAAD", devices, apart=("FN", "FP"))
+    assert diffusion_track_order(row) == ["VSS", "TAIL", "FN"]
+
+
+def test_recipe_group_draws_and_checks_its_dummies():
+    print("recipe.group: M1 and M2 of one size draw as one group, their rail dummies listed")
+    devices = read_devices(CASES / "group.spice", "group")
+    cell, rows, columns = group("group", devices, {"A": "M1", "B": "M2"}, ["DAABBD"], ["MD1"])
+    assert sorted(columns) == ["G", "OUTA", "OUTB"]
+
+    # Refuse the same group without its dummy listed
+    with pytest.raises(PatternError, match="the schematic lists"):
+        group("group", devices, {"A": "M1", "B": "M2"}, ["DAABBD"], [])
+
+
+def test_recipe_group_refuses_mixed_sizes_and_multipliers():
+    print("recipe.group: another length or an m of 2 in the group is refused, named first or last")
+    devices = read_devices(CASES / "group.spice", "group")
+    for letters in [{"A": "M1", "B": "M3"}, {"A": "M3", "B": "M1"}]:
+        with pytest.raises(RecipeError, match="mixes finger sizes"):
+            group("group", devices, letters, ["DAABBD"], ["MD1"])
+    for letters in [{"A": "M1", "B": "M4"}, {"A": "M4", "B": "M1"}]:
+        with pytest.raises(RecipeError, match="M4 has m=2"):
+            group("group", devices, letters, ["DAABBD"], ["MD1"])

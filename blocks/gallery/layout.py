@@ -6,9 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from cleat import recipe
 from cleat.magic import build
 from cleat.netlist import device, read_devices
-from cleat.primitives import current_mirror, diff_pair
+from cleat.primitives import current_mirror
 from cleat.primitives.matched import check_dummies
 from cleat.technology import MOS_LAYERS
 
@@ -19,27 +20,8 @@ def schematic(cell):
     return read_devices(NETLISTS / f"{cell}.spice", cell)
 
 
-def drawn_size(device):
-    return (device.finger_width_nm, device.length_nm, device.fingers, device.multiplier)
-
-
-def pair(cell, rows=2):
-    devices = schematic(cell)
-    first, second = device(devices, "M1"), device(devices, "M2")
-    if drawn_size(first) != drawn_size(second):
-        raise SystemExit(f"{cell}: M1 and M2 differ in size")
-    if first.source != second.source:
-        raise SystemExit(f"{cell}: M1 and M2 share no source")
-
-    # Split each device's fingers over the rows
-    if first.fingers % rows or first.multiplier != 1:
-        raise SystemExit(f"{cell}: ng={first.fingers} m={first.multiplier} does not split into {rows} equal rows of fingers")
-    per_row = first.fingers // rows
-    kind = first.kind
-    layout, placed, _ = diff_pair(cell, kind, {"gate": first.gate, "drain": first.drain},
-                                  {"gate": second.gate, "drain": second.drain}, first.source,
-                                  per_row, first.finger_width_nm, first.length_nm, {})
-    check_dummies(cell, placed, devices, MOS_LAYERS[kind]["off_rail"], first.finger_width_nm, first.length_nm)
+def pair(cell):
+    layout, _, _ = recipe.pair(cell, schematic(cell), "M1", "M2")
     return layout
 
 

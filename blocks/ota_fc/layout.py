@@ -9,9 +9,8 @@ sys.path.insert(0, str(ROOT))
 from cleat.assembly import assemble, stack
 from cleat.magic import build
 from cleat.netlist import device, read_devices
-from cleat.primitives import Finger, diff_pair, matched_group, spread
-from cleat.primitives.matched import check_dummies
-from cleat.technology import MOS_LAYERS
+from cleat.primitives import spread
+from cleat.recipe import group, pair
 
 CELL = "ota_fc"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "IREF", "CMFB_OUT", "CMFB_IN", "VDD", "VSS"]
@@ -43,31 +42,8 @@ def schematic():
     return read_devices(ROOT / "build" / "netlist" / f"{CELL}.spice", CELL)
 
 
-def fingers_of(devices, letters):
-    # Read one finger size for the whole group
-    sizes = {}
-    for letter, name in letters.items():
-        one = device(devices, name)
-        if one.multiplier != 1:
-            raise SystemExit(f"{CELL}: {name} has m={one.multiplier}; give the size with ng and keep m=1")
-        sizes[letter] = (one.finger_width_nm, one.length_nm)
-    if len(set(sizes.values())) != 1:
-        raise SystemExit(f"{CELL}: one group mixes finger sizes {sizes}")
-    return sizes.popitem()[1]
-
-
-def group(devices, name, letters, patterns, rail_between=False):
-    # Draw the rows and check the dummies against the schematic
-    width, length = fingers_of(devices, letters)
-    kind = device(devices, next(iter(letters.values()))).kind
-    fingers = {}
-    for letter, instance in letters.items():
-        one = device(devices, instance)
-        fingers[letter] = Finger(one.gate, one.source, one.drain, width, length)
-    drawn = matched_group(name, kind, patterns, fingers, {}, rail_between=rail_between)
-    listed = {instance: device(devices, instance) for instance in list(letters.values()) + DUMMIES[name]}
-    check_dummies(name, drawn[1], listed, MOS_LAYERS[kind]["off_rail"], width, length)
-    return drawn
+def matched(devices, name, letters, patterns, apart=None):
+    return group(name, devices, letters, patterns, DUMMIES[name], apart)
 
 
 def counts(devices, letters):
@@ -82,43 +58,30 @@ def single_rows(devices, letters, order):
     return patterns
 
 
-def input_pair(devices):
-    first, second = device(devices, "M1"), device(devices, "M2")
-    if (first.finger_width_nm, first.length_nm, first.fingers) != (second.finger_width_nm, second.length_nm,
-                                                                   second.fingers):
-        raise SystemExit(f"{CELL}: M1 and M2 differ in size")
-    width, length = first.finger_width_nm, first.length_nm
-    drawn = diff_pair("ota_fc_input_pair", "pmos", {"gate": first.gate, "drain": first.drain},
-                      {"gate": second.gate, "drain": second.drain}, first.source, first.fingers // 2,
-                      width, length, {})
-    listed = {name: device(devices, name) for name in ["M1", "M2"] + DUMMIES["ota_fc_input_pair"]}
-    check_dummies("ota_fc_input_pair", drawn[1], listed, "VDD", width, length)
-    return drawn
-
-
 def draw():
     devices = schematic()
 
     # Matched groups
-    sources_n = group(devices, "ota_fc_sources_n", CURRENT_SOURCES_N, spread(counts(devices, CURRENT_SOURCES_N), 4),
-                      rail_between=True)
-    sources_p = group(devices, "ota_fc_sources_p", CURRENT_SOURCES_P, spread(counts(devices, CURRENT_SOURCES_P), 4),
-                      rail_between=True)
-    bias_n = group(devices, "ota_fc_bias_n", BIAS_N, ["DCBBAD"])
+    sources_n = matched(devices, "ota_fc_sources_n", CURRENT_SOURCES_N,
+                        spread(counts(devices, CURRENT_SOURCES_N), 4), apart=("FN", "FP"))
+    sources_p = matched(devices, "ota_fc_sources_p", CURRENT_SOURCES_P,
+                        spread(counts(devices, CURRENT_SOURCES_P), 4), apart=("XN", "XP"))
+    bias_n = matched(devices, "ota_fc_bias_n", BIAS_N, ["DCBBAD"])
 
     # Cascodes in rows of their own, ABBA from the bottom, because the two sides share no diffusion net
-    cascodes_n = group(devices, "ota_fc_cascodes_n", CASCODES_N,
-                       single_rows(devices, CASCODES_N, [("A", 2), ("B", 2), ("B", 2), ("A", 2), ("R", 1)]))
-    cascodes_p = group(devices, "ota_fc_cascodes_p", CASCODES_P,
-                       single_rows(devices, CASCODES_P, [("A", 2), ("B", 2), ("B", 2), ("A", 2), ("C", 1),
-                                                         ("E", 1), ("F", 1), ("G", 1)]))
-    sense = group(devices, "ota_fc_sense", SENSE, ["DAACCCCAAD", "DBBEEEEBBD"])
-    diode_p = group(devices, "ota_fc_diode_p", DIODE_P, ["DAD"])
-    pair = input_pair(devices)
+    cascodes_n = matched(devices, "ota_fc_cascodes_n", CASCODES_N,
+                         single_rows(devices, CASCODES_N, [("A", 2), ("B", 2), ("B", 2), ("A", 2), ("R", 1)]))
+    cascodes_p = matched(devices, "ota_fc_cascodes_p", CASCODES_P,
+                         single_rows(devices, CASCODES_P, [("A", 2), ("B", 2), ("B", 2), ("A", 2), ("C", 1),
+                                                           ("E", 1), ("F", 1), ("G", 1)]))
+    sense = matched(devices, "ota_fc_sense", SENSE, ["DAACCCCAAD", "DBBEEEEBBD"])
+    diode_p = matched(devices, "ota_fc_diode_p", DIODE_P, ["DAD"])
+    input_pair = pair("ota_fc_input_pair", devices, "M1", "M2", DUMMIES["ota_fc_input_pair"])
 
     # Floor plan from the bottom, each signal path between neighbouring groups, so that the folding nodes,
     # the outputs and the load nodes keep short trunks
-    placements = stack([[bias_n], [sources_n], [cascodes_n], [pair], [sense], [cascodes_p], [sources_p], [diode_p]])
+    placements = stack([[bias_n], [sources_n], [cascodes_n], [input_pair], [sense], [cascodes_p], [sources_p],
+                        [diode_p]])
     block, _, _ = assemble(CELL, placements, {net: net for net in PORTS})
     return block
 

@@ -10,7 +10,7 @@ ROW_GAP = 600
 RING_CLEARANCE = 500
 
 
-def matched_group(name, kind, patterns, devices, ports, guard=True, rail_between=False):
+def matched_group(name, kind, patterns, devices, ports, guard=True, apart=None):
     layers = MOS_LAYERS[kind]
     rail = layers["off_rail"]
     cell = Cell(name)
@@ -19,7 +19,7 @@ def matched_group(name, kind, patterns, devices, ports, guard=True, rail_between
     rows = []
     y = 0
     for index, pattern in enumerate(patterns):
-        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail, rail_between)
+        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail, apart)
         lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
         offset = y - lowest
         cell.place(row.cell, 0, offset)

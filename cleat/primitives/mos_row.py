@@ -97,7 +97,7 @@ def check_devices(pattern, devices):
     return width, length
 
 
-def mos_row(name, kind, pattern, devices, rail=None, rail_between=False):
+def mos_row(name, kind, pattern, devices, rail=None, apart=None):
     layers = MOS_LAYERS[kind]
     rail = rail or layers["off_rail"]
     width, length = check_devices(pattern, devices)
@@ -124,11 +124,12 @@ def mos_row(name, kind, pattern, devices, rail=None, rail_between=False):
     # Track rows for gate nets above and diffusion nets below
     gate_order = unique(gates)
     diffusion_order = unique(nets)
-    if rail_between and rail in diffusion_order and len(diffusion_order) > 2:
-        # Put the rail's track between the first two signal tracks, so that a differential pair of drains,
-        # which couples twice as hard as a net to a rail, has no neighbouring tracks
-        others = [net for net in diffusion_order if net != rail]
-        diffusion_order = others[:1] + [rail] + others[1:]
+    if apart and set(apart) <= set(diffusion_order) and rail in diffusion_order:
+        # Run the rail's track between the two nets named, so that a differential pair of drains, which
+        # couples twice as hard as a drain and a rail, has no neighbouring tracks
+        first, second = apart
+        others = [net for net in diffusion_order if net not in (first, second, rail)]
+        diffusion_order = [first, rail, second] + others
     gate_base = width + GATE_TRACK_GAP
     diffusion_base = -DIFFUSION_TRACK_GAP
     track_y = {}
