@@ -24,12 +24,12 @@ Findings on the first plan
      - With PHOP open the op-amp runs open loop and unloaded, rails its outputs and disturbs the virtual ground through its input pair.
      - risks the residue rows
      - Clamp the op-amp outputs to VCMO whenever PHOP is low, and add the row on the common-mode loop's phase margin.
-     - The row cm_phase_margin, met on the extracted ``ota_fc`` at all ten corners (54.4 deg at worst, ``doc/ota_fc.rst``). The clamp comes with the residue amplifier top cell, which is not built yet.
+     - The row cm_phase_margin, met on the extracted ``ota_fc`` at all ten corners (53.1 deg at worst, ``doc/ota_fc.rst``). The clamp comes with the residue amplifier top cell, which is not built yet.
    * - R3
      - At 125 C the input pair's gm/ID falls, and the GBW into 500 fF drops below 200 MHz.
      - blocks the gbw row
      - Size gm at ss_hot, with a 140 uA tail.
-     - The row gbw at ss_hot and ss_hot_1v2, met on the extracted ``ota_fc`` (208.3 and 211.9 MHz, ``doc/ota_fc.rst``). After extraction a 140 uA tail was not enough, so the tail carries 170 uA and the load branches 25 uA each, and the total current stays within its limit.
+     - The row gbw at ss_hot and ss_hot_1v2, met on the extracted ``ota_fc`` (208.0 and 211.5 MHz, ``doc/ota_fc.rst``). After extraction a 140 uA tail was not enough, so the tail carries 170 uA and the load branches 25 uA each, and the total current stays within its limit.
    * - R4
      - The feedback factor is nearer 0.17 than 0.2 once the input pair, comparator and wiring load the virtual ground, and the correction range shrinks at the bcs corner.
      - risks the residue rows

@@ -105,7 +105,7 @@ Currents are the design values at tt and 1.08 V.
 Layout
 ------
 
-The recipe reads every size from the netlist that xschem writes and draws eight matched groups, each inside its own guard ring. The current sources of each polarity share one group, interleaved in pairs of fingers over four rows with every second row reversed, so that each device's centroid sits near the group's centre. The two halves of each cascode pair share no diffusion net, so each half has rows of its own, stacked ABBA from the bottom. The input pair is the common-centroid ``diff_pair`` of the library. In the current-source rows the rail track runs between the two drain tracks, because a differential pair of drains on neighbouring tracks couples twice as hard as a drain and a rail.
+The recipe reads every size from the netlist that xschem writes and draws eight matched groups, each inside its own guard ring. The current sources of each polarity share one group, interleaved in pairs of fingers over four rows with every second row reversed, so that each device's centroid sits near the group's centre. The two halves of each cascode pair share no diffusion net, so each half has rows of its own, stacked ABBA from the bottom. The input pair is the common-centroid ``diff_pair`` of the library. In the current-source rows the rail track runs between the drain tracks of the two sides (FN and FP, XN and XP), because a differential pair of drains on neighbouring tracks couples twice as hard as a drain and a rail. The extracted coupling between the two folding nodes is 10.9 fF, and between the two load nodes 10.5 fF.
 
 The groups are stacked so that each signal path joins neighbouring groups: the nMOS bias, the nMOS current sources, the nMOS cascodes, the input pair, the sense pairs, the pMOS cascodes, the pMOS current sources and the pMOS diode. The assembler joins the groups with one Metal5 trunk per net to their right and Metal4 stubs that keep a free track between different nets wherever a column leaves room. The block is 65.6 um by 155.5 um (10,200 um2).
 
@@ -117,7 +117,7 @@ The picture is drawn by ``doc/scripts/layout_picture.py build/gds/ota_fc.gds doc
 Results
 -------
 
-The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at commit ad2aae1, on the netlist that signoff extracts from the layout, with each output loaded by 500 fF. The supply current includes IREF.
+The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at commit f6556fb, on the netlist that signoff extracts from the layout, with each output loaded by 500 fF. The supply current includes IREF.
 
 .. list-table::
    :header-rows: 1
@@ -131,73 +131,73 @@ The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at co
      - output common mode (V)
    * - tt
      - 47.1
-     - 255.7
-     - 63.2
+     - 255.2
+     - 63.5
      - 272.4
-     - 62.5
+     - 61.3
      - 0.523
    * - ss_hot
      - 43.8
-     - 208.3
-     - 63.5
+     - 208.0
+     - 63.8
      - 267.2
-     - 68.6
+     - 67.5
      - 0.509
    * - ss_cold
      - 48.8
-     - 292.4
-     - 63.1
+     - 292.1
+     - 63.4
      - 265.3
-     - 67.0
+     - 65.8
      - 0.512
    * - ff_cold
      - 49.0
-     - 301.9
-     - 62.5
+     - 301.1
+     - 63.0
      - 280.3
-     - 56.1
+     - 54.9
      - 0.536
    * - ff_hot
      - 44.0
-     - 218.6
-     - 63.7
+     - 218.2
+     - 64.1
      - 282.3
-     - 64.6
+     - 63.6
      - 0.518
    * - sf
      - 47.1
-     - 256.0
-     - 62.9
+     - 255.5
+     - 63.3
      - 271.9
-     - 62.6
+     - 61.4
      - 0.525
    * - fs
      - 47.2
-     - 256.2
-     - 63.4
+     - 255.7
+     - 63.8
      - 272.9
-     - 62.4
+     - 61.2
      - 0.522
    * - tt_1v2
      - 47.9
-     - 259.5
-     - 62.3
+     - 258.9
+     - 62.8
      - 278.7
-     - 60.3
+     - 59.0
      - 0.596
    * - ss_hot_1v2
      - 45.1
-     - 211.9
-     - 62.7
+     - 211.5
+     - 63.1
      - 273.5
-     - 66.3
+     - 65.1
      - 0.582
    * - ff_cold_1v2
      - 49.9
-     - 306.1
-     - 61.7
+     - 305.1
+     - 62.2
      - 287.1
-     - 54.4
+     - 53.1
      - 0.606
 
 .. list-table::
@@ -213,11 +213,11 @@ The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at co
      - ss_hot
    * - gbw
      - at least 200 MHz
-     - 208.3 MHz
+     - 208.0 MHz
      - ss_hot
    * - phase_margin
      - at least 60 deg
-     - 61.7 deg
+     - 62.2 deg
      - ff_cold_1v2
    * - opamp_current
      - at most 300 uA
@@ -225,12 +225,12 @@ The figures below are from ``signoff sim signoff/residue_amp.toml ota_ac`` at co
      - ff_cold_1v2
    * - cm_phase_margin
      - at least 45 deg
-     - 54.4 deg
+     - 53.1 deg
      - ff_cold_1v2
 
-The bench of that commit took the phase margin as 180 deg plus the wrapped phase at the crossing. The bench now counts the phase lost since 1 kHz and takes 180 deg off an op-amp that inverts, so that no wrap of the phase can pass a wrong sense. On the short form it reads within 0.1 deg of the table (62.37 deg against 62.33 deg at tt_1v2, ``signoff sim signoff/residue_amp_short.toml ota_ac``).
+Each phase margin counts the phase lost since 1 kHz, and the bench takes 180 deg off an op-amp that inverts, so that no wrap of the phase can pass a wrong sense.
 
-Every row holds at every corner, but the margins are thin. The GBW at ss_hot is 4 % above its limit and the phase margin 1.7 deg above its own. The supply current reaches 287 uA at ff_cold_1v2 and 282 uA at ff_hot, above the design target of 280 uA and below the limit of 300 uA. The design sums to 265 uA (170 uA of tail, 50 uA of loads, 20 uA of common-mode feedback and 25 uA of bias with IREF). The extra current at the fast corners comes from channel-length modulation in the tail, which has no room for a cascode at 1.08 V.
+Every row holds at every corner, but the margins are thin. The GBW at ss_hot is 4 % above its limit and the phase margin 2.2 deg above its own. The supply current reaches 287 uA at ff_cold_1v2 and 282 uA at ff_hot, above the design target of 280 uA and below the limit of 300 uA. The design sums to 265 uA (170 uA of tail, 50 uA of loads, 20 uA of common-mode feedback and 25 uA of bias with IREF). The extra current at the fast corners comes from channel-length modulation in the tail, which has no room for a cascode at 1.08 V.
 
 .. image:: pictures/ota_fc_bode_tt.png
    :width: 480
@@ -242,7 +242,7 @@ One extracted ota_ac run (operating point and three AC sweeps of 400 points) tak
 Hand calculation of the GBW
 ---------------------------
 
-At tt the operating point of the schematic gives gm = 1.21 mS for each input device at 85 uA. Each output carries the 500 fF load, 48 fF of extracted wiring (the sum of the capacitors on OUTP in the extracted netlist) and about 40 fF of device capacitance. So gm / (2 pi C) = 1.21 mS / (2 pi x 588 fF) = 327 MHz. A second pole that leaves 63 deg of phase margin moves the crossing down by a factor of 1/sqrt(1 + tan(27 deg)^2) = 0.89, to 291 MHz. The extracted bench reads 256 MHz. The remaining 12 % is the signal current that the folding nodes keep: each carries about 200 fF (106 fF of it wiring) against the 1/gm of its cascode, so part of the input current never reaches the output at the crossing. A factor of two in the measurement would show here at once.
+At tt the operating point of the schematic gives gm = 1.21 mS for each input device at 85 uA. Each output carries the 500 fF load, 48 fF of extracted wiring (the sum of the capacitors on OUTP in the extracted netlist) and about 40 fF of device capacitance. So gm / (2 pi C) = 1.21 mS / (2 pi x 588 fF) = 327 MHz. A second pole that leaves 63 deg of phase margin moves the crossing down by a factor of 1/sqrt(1 + tan(27 deg)^2) = 0.89, to 291 MHz. The extracted bench reads 255 MHz. The remaining 12 % is the signal current that the folding nodes keep: each carries about 200 fF (92 and 119 fF of it wiring, the two sides unequal because the floorplan is a single column) against the 1/gm of its cascode, so part of the input current never reaches the output at the crossing. A factor of two in the measurement would show here at once.
 
 Planted fault
 -------------
