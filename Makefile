@@ -15,14 +15,15 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 0; append XSCHEM_LIBRARY_PATH :[pwd]'
 
-GALLERY := gallery_pmos_pair gallery_nmos_pair gallery_nmos_mirror gallery_pmos_mirror
+GALLERY_MOS := gallery_pmos_pair gallery_nmos_pair gallery_nmos_mirror gallery_pmos_mirror
+GALLERY := $(GALLERY_MOS) gallery_cap_binary gallery_cap_pair
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
 GALLERY_GDS := $(GALLERY:%=build/gds/%.gds)
 
-.PHONY: all install netlists gallery ota_fc benches check-rings check-rings-ota signoff signoff-gallery signoff-residue-amp \
+.PHONY: all install netlists gallery ota_fc mdac_array cdac_da benches check-rings check-rings-ota check-rings-cdac signoff signoff-gallery signoff-residue-amp \
 	signoff-full test clean
 
-all: gallery ota_fc benches
+all: gallery ota_fc mdac_array cdac_da benches
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -38,15 +39,31 @@ build/netlist/ota_fc.spice: blocks/ota_fc/ota_fc.sch
 	$(XSCHEM) -o build/netlist -N ota_fc.spice $<
 	@grep -q '^.subckt ota_fc ' $@ || { echo "xschem wrote no subcircuit ota_fc into $@"; exit 1; }
 
-netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice
+build/netlist/mdac_array.spice: blocks/mdac_array/mdac_array.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N mdac_array.spice $<
+	@grep -q '^.subckt mdac_array ' $@ || { echo "xschem wrote no subcircuit mdac_array into $@"; exit 1; }
+
+# The C-DAC schematic and symbol are written by a script, which holds the sizes
+blocks/cdac_da/cdac_da.sch blocks/cdac_da/cdac_da.sym: blocks/cdac_da/schematic.py
+	$(PYTHON) blocks/cdac_da/schematic.py
+
+build/netlist/cdac_da.spice: blocks/cdac_da/cdac_da.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N cdac_da.spice $<
+	@grep -q '^.subckt cdac_da ' $@ || { echo "xschem wrote no subcircuit cdac_da into $@"; exit 1; }
+
+netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice
 
 # Bench decks from the bench schematics
-build/bench/%.spice: benches/%.sch blocks/ota_fc/ota_fc.sym blocks/ota_fc/ota_fc.sch
+BLOCK_VIEWS := $(wildcard blocks/*/*.sym blocks/*/*.sch) blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch
+
+build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
 	$(XSCHEM_BENCH) -o build/bench -N $*.spice $<
 	@grep -q '^.control' $@ || { echo "xschem wrote no control section into $@"; exit 1; }
 
-benches: build/bench/ota_ac.spice
+benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice
 
 # Layouts from the recipes
 gallery: $(GALLERY_NETLISTS)
@@ -55,22 +72,31 @@ gallery: $(GALLERY_NETLISTS)
 ota_fc: build/netlist/ota_fc.spice
 	$(PYTHON) blocks/ota_fc/layout.py
 
+mdac_array: build/netlist/mdac_array.spice
+	$(PYTHON) blocks/mdac_array/layout.py
+
+cdac_da: build/netlist/cdac_da.spice
+	$(PYTHON) blocks/cdac_da/layout.py
+
 check-rings: gallery
-	@for cell in $(GALLERY); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
+	@for cell in $(GALLERY_MOS); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
 
 check-rings-ota: ota_fc
 	$(PYTHON) -m cleat.checks.guard_rings build/gds/ota_fc.gds ota_fc
 
+check-rings-cdac: cdac_da
+	$(PYTHON) -m cleat.checks.guard_rings build/gds/cdac_da.gds cdac_da
+
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
-signoff-residue-amp: ota_fc benches check-rings-ota
+signoff-residue-amp: ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
 	signoff run signoff/residue_amp_short.toml
 
 signoff: install signoff-gallery signoff-residue-amp
 
 # The full specification, which a release needs; it takes hours on two cores
-signoff-full: install ota_fc benches check-rings-ota
+signoff-full: install ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
 	signoff run signoff/residue_amp.toml
 
 # Run each step with its wall time

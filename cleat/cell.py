@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .geometry import Rect
-from .technology import MAGIC_VIA_NM, VIAS, METALS, rule
+from .technology import MAGIC_VIA_NM, VIAS, METALS, area_rule, rule
 
 
 @dataclass(frozen=True)
@@ -90,11 +90,15 @@ def metal_index(layer):
     return METALS.index(layer)
 
 
-def via_stack(cell, lower, upper, x, y):
-    # Stack vias from one metal to another at one point
+def via_stack(cell, lower, upper, x, y, area=False):
+    # Stack vias from one metal to another at one point, the inner pads long enough for Mn.d where asked
     low, high = metal_index(lower), metal_index(upper)
     pad = MAGIC_VIA_NM // 2 + rule("metal_end_over_via")
+    reach = pad
+    if area:
+        reach = -(-area_rule("metal_area") // (2 * pad)) // 2
+        reach += (-reach) % 5
     for index in range(low, high):
         cell.via(METALS[index], METALS[index + 1], x, y)
         if index > low:
-            cell.box(METALS[index], x - pad, y - pad, x + pad, y + pad)
+            cell.box(METALS[index], x - pad, y - reach, x + pad, y + reach)

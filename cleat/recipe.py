@@ -65,3 +65,46 @@ def group(name, devices, letters, patterns, dummies, apart=None):
     check_dummies(name, drawn[1], listed(devices, list(letters.values()) + dummies), MOS_LAYERS[kind]["off_rail"],
                   width, length)
     return drawn
+
+
+def capacitors(devices, model="cap_cmim"):
+    # The schematic's MIM units, each once, with the instance names that xschem gives an array's members
+    found = {}
+    for name, one in devices.items():
+        if one.model == model and one.name not in found:
+            if one.multiplier != 1:
+                raise RecipeError(f"{one.name} has m={one.multiplier}; draw each unit as its own instance "
+                                  f"(design review R8)")
+            if len(one.nodes) != 2:
+                raise RecipeError(f"{one.name} needs a top and a bottom plate, not {one.nodes}")
+            found[one.name] = one
+    return list(found.values())
+
+
+def unit_array(name, devices, grid, groups):
+    """Check a capacitor grid against the schematic and return the unit side in nm.
+
+    Every schematic unit whose top and bottom plates are a group's nets must stand in the grid, once."""
+    keys = {}
+    for row in grid:
+        for key in row:
+            keys[key] = keys.get(key, 0) + 1
+    by_nets = {}
+    for key, count in keys.items():
+        nets = (groups[key].top, groups[key].bottom)
+        by_nets[nets] = by_nets.get(nets, 0) + count
+
+    # Count the schematic's units on the same nets
+    units = [one for one in capacitors(devices) if tuple(one.nodes) in by_nets]
+    sizes = {(one.width_nm, one.length_nm) for one in units}
+    if len(sizes) != 1:
+        raise RecipeError(f"{name}: the array's units differ in size {sorted(sizes)}, or none is in the schematic")
+    width, length = sizes.pop()
+    if width != length:
+        raise RecipeError(f"{name}: a unit of {width} by {length} nm is not square")
+    drawn = {}
+    for one in units:
+        drawn[tuple(one.nodes)] = drawn.get(tuple(one.nodes), 0) + 1
+    if drawn != by_nets:
+        raise RecipeError(f"{name}: the grid holds {by_nets} units by top and bottom net, the schematic {drawn}")
+    return width

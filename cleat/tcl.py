@@ -58,7 +58,7 @@ def write_tcl(cell, gds_dir, seed=1):
 
 def paint_order(by_layer):
     # Paint contacts and vias last, because a plain layer painted over a contact replaces it
-    contacts = {"ndc", "pdc", "psc", "nsc", "pc", "via1", "via2", "via3", "via4", "mimcc"}
+    contacts = {"ndc", "pdc", "psc", "nsc", "pc", "via1", "via2", "via3", "via4", "via5", "via6", "mimcc"}
     plain = [layer for layer in by_layer if layer not in contacts]
     cuts = [layer for layer in by_layer if layer in contacts]
     return plain + cuts

@@ -52,8 +52,32 @@ RULES = {
     "ptap_to_nwell": Rule(0.24, "NW.f"),
     "tap_to_gate": Rule(0.30, "pSD.j"),
     "tap_reach": Rule(20.0, "LU.b"),
+    "wide_metal_space": Rule(0.24, "Mn.e"),
     "mim_width": Rule(1.14, "Mim.a"),
+    "mim_space": Rule(0.60, "Mim.b"),
+    "metal5_around_mim": Rule(0.60, "Mim.c"),
+    "mim_around_vmim": Rule(0.36, "Mim.d"),
+    "topmetal1_to_mim": Rule(0.60, "Mim.e"),
     "mim_area": Rule(1.3, "Mim.f"),
+    "topvia1_size": Rule(0.42, "TV1.a"),
+    "metal5_around_topvia1": Rule(0.10, "TV1.c"),
+    "topmetal1_around_topvia1": Rule(0.42, "TV1.d"),
+    "topmetal1_width": Rule(1.64, "TM1.a"),
+    "topmetal1_space": Rule(1.64, "TM1.b"),
+    "topvia2_size": Rule(0.90, "TV2.a"),
+    "topmetal1_around_topvia2": Rule(0.50, "TV2.c"),
+    "topmetal2_around_topvia2": Rule(0.50, "TV2.d"),
+    "topmetal2_width": Rule(2.00, "TM2.a"),
+    "topmetal2_space": Rule(2.00, "TM2.b"),
+}
+
+# Rules that only the kit's Magic deck states, kept with its wording
+MAGIC_RULES = {
+    # Vmim contact of Magic: TV1.a plus twice MIM.d, which Magic's output fills with cuts
+    "mimcc_width": Rule(1.14, "Magic: MiM contact width (TV1.a + 2 * MIM.d)"),
+    "mim_around_mimcc": Rule(0.20, "Magic: cap_surround of the kit's cap_cmim"),
+    "via4_to_mim": Rule(0.81, "Magic: Via4 cannot contact MiM cap bottom plate (MIM.i)"),
+    "topvia1_to_mimcc": Rule(1.17, "Magic: MiM cap contact to TopVia1 spacing (MIM.c + MIM.d + M5.b)"),
 }
 
 # Magic draws vias one grid step larger on each side than the cut (V1.a plus 2 Vn.c)
@@ -61,6 +85,8 @@ MAGIC_VIA_NM = 200
 
 
 def rule(key):
+    if key in MAGIC_RULES:
+        return MAGIC_RULES[key].nm
     return RULES[key].nm
 
 
@@ -98,8 +124,13 @@ MOS_LAYERS = {
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3", ("m4", "m5"): "via4"}
+METALS = ["m1", "m2", "m3", "m4", "m5", "m6", "m7"]
+VIAS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3", ("m4", "m5"): "via4",
+        ("m5", "m6"): "via5", ("m6", "m7"): "via6"}
+
+# Magic's names for the MIM, its Vmim contact, TopMetal1 and TopMetal2, and the top vias
+MIM_LAYERS = {"mim": "mimcap", "contact": "mimcc", "top_metal1": "m6", "top_metal2": "m7",
+              "top_via1": "via5", "top_via2": "via6"}
 
 
 class KitError(ValueError):

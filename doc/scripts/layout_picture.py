@@ -9,7 +9,8 @@ import klayout.lay as lay
 LAYERS = [
     (1, 0, "#40a040", "Activ"), (5, 0, "#d04040", "GatPoly"), (31, 0, "#a0a0ff", "NWell"),
     (8, 0, "#4060ff", "Metal1"), (10, 0, "#c040c0", "Metal2"), (30, 0, "#20c0c0", "Metal3"),
-    (50, 0, "#e0a000", "Metal4"), (67, 0, "#808080", "Metal5"),
+    (50, 0, "#e0a000", "Metal4"), (67, 0, "#808080", "Metal5"), (36, 0, "#ff8080", "MIM"),
+    (129, 0, "#400000", "Vmim"), (126, 0, "#60c0ff", "TopMetal1"), (134, 0, "#ffe060", "TopMetal2"),
 ]
 
 
