@@ -34,7 +34,7 @@ Findings on the first plan
      - The feedback factor is nearer 0.17 than 0.2 once the input pair, comparator and wiring load the virtual ground, and the correction range shrinks at the bcs corner.
      - risks the residue rows
      - Take beta as 0.17 everywhere, an LSB of 1.25 mV at typical capacitance and a comparator designed for 2 mV of offset sigma.
-     - Not built yet (comparator and C-DAC).
+     - The extracted ``cdac_da`` has an LSB of 1.266 mV at tt and a range of plus or minus 147.7 mV at bcs (``doc/cdac_da.rst``). The comparator and the da_range row are not built yet.
    * - R5
      - An ideal SA already spreads the final virtual-ground values over most of one LSB, so a one-LSB spread leaves no room, and a toggle that steps the wrong way passes everything.
      - blocks the residue rows
@@ -54,7 +54,7 @@ Findings on the first plan
      - The kit's cap_cmim scales one mismatch draw by its own area, so a group drawn as one instance with m = 128 carries about ten times the real mismatch.
      - costs time
      - Draw each binary group as an instance array of single units, and check that extraction keeps one device per unit.
-     - Not built yet (C-DAC).
+     - ``tests/test_cdac_mismatch.py``: the 128 units of C7P have a sigma of 0.297 fF over 400 seeds in the schematic and in the extracted netlist, which keeps them as 128 devices, and one instance with m = 128 gives 11.2 times more. The recipe refuses a capacitor with m other than 1.
    * - R9
      - The noise budget leaves out the DA comparator, whose noise reaches the stage input divided by four times beta.
      - costs time

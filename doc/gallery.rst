@@ -1,7 +1,7 @@
 Primitive gallery
 =================
 
-The gallery holds four matched cells drawn by the Cleat primitives. You use it to see that each primitive is clean in DRC, LVS and extraction, and to know the matching that each one gives before you build a block from it. Every cell is built from its xschem schematic in ``blocks/gallery/``, whose device sizes the recipe ``blocks/gallery/layout.py`` reads from the netlist.
+The gallery holds six matched cells drawn by the Cleat primitives, four of MOS devices and two of MIM capacitors. You use it to see that each primitive is clean in DRC, LVS and extraction, and to know the matching that each one gives before you build a block from it. Every cell is built from its xschem schematic in ``blocks/gallery/``, whose device sizes the recipe ``blocks/gallery/layout.py`` reads from the netlist.
 
 Cells
 -----
@@ -29,6 +29,14 @@ Cells
      - pMOS 1:4 mirror, W = 4 um and 16 um, L = 1 um
      - DBBBBAABBBBD, n-well tie ring on VDD
      - REF, OUT, VDD
+   * - gallery_cap_binary
+     - binary 4-bit array, 16 cap_cmim units of 1.6 um under one top plate
+     - ``binary_grid(4)`` with column tracks, one ring of dummy units on VSS
+     - TOP, B3, B2, B1, B0, BT, VSS
+   * - gallery_cap_pair
+     - two pairs of cap_cmim units of 4 um, each pair with its own top plate
+     - ABBA in one row with row tracks, A strapped up and B down, one ring of dummy units on VSS
+     - TA, TB, BA, BB, VSS
 
 The pMOS pair is drawn at the size of the op-amp input pair. It runs at 70 uA per device with its gates at 0.3 V.
 
@@ -42,7 +50,7 @@ Benches
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` at commit 63fcf50, on the extracted netlists. Mismatch runs take 40 fixed-seed samples at tt.
+The figures below come from ``signoff run signoff/primitives.toml`` at commit 63fcf50, on the extracted netlists, and the areas of the two capacitor cells from the same command at commit 7515da1. Mismatch runs take 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +70,12 @@ The figures below come from ``signoff run signoff/primitives.toml`` at commit 63
    * - gallery_pmos_mirror area
      - 138.6 um2
      - at most 250 um2
+   * - gallery_cap_binary area
+     - 651.3 um2
+     - at most 700 um2
+   * - gallery_cap_pair area
+     - 1010.2 um2
+     - at most 1100 um2
    * - pMOS pair offset sigma
      - 0.787 mV
      - at most 1.5 mV

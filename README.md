@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`). The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`). The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
@@ -48,12 +48,16 @@ Bench schematics under `benches/` are netlisted into `build/bench/BENCH.spice`, 
 | `current_mirror` | one row with the reference in the middle and the outputs split symmetrically on both sides, end dummies and a guard ring |
 | `guard_ring` | a closed, contacted ring of substrate tie (around nMOS) or n-well tie (around pMOS) with its Metal1 strap |
 | `matched_group` with `spread` | rows of several devices that share a source, each device's pairs of fingers spread over the rows and along them so that every centroid sits near the group's centre |
+| `cap_array` with `binary_grid` | cap_cmim units on a grid assigned to groups, one ring of dummy units with both plates on a fixed net, bottom plates on Metal4 tracks to one Metal3 bus per group, and top plates joined on TopMetal1 or strapped on TopMetal2 |
+| `logic_column` | stages of an nMOS row beside a pMOS row, such as inverters and transmission gates, with the nMOS rows in one substrate-tie ring and the pMOS rows in one n-well-tie ring |
 
 In a pattern string each letter is one finger of a device and `D` is a dummy. Neighbouring fingers share a diffusion, so the pattern must let every shared diffusion carry one net. A dummy has its gate on the rail that turns it off and both diffusions on its neighbour's net, so it joins no two nets. LVS keeps such a dummy as a device, so the schematic lists the dummies too (instances named `MD...`), and the recipe fails when the drawn dummies and the listed ones differ.
 
+A capacitor array takes its unit size from the schematic, where each group is an instance array of single units (`C7[127:0]`), never one instance with `m`, because the kit's mismatch model scales one draw by the instance's own area (design review R8). The recipe fails when the grid and the schematic differ in units by net. The dummy units have both plates on one net, so LVS drops them and the schematic leaves them out.
+
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery and `make check-rings-ota` on `ota_fc`.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc` and `make check-rings-cdac` on the drivers of `cdac_da`.
 
 ## Layout of the repository
 
