@@ -2,7 +2,7 @@
 
 import pytest
 
-from cleat.geometry import GridError, Rect
+from cleat.geometry import GridError
 from cleat.netlist import read_devices
 from cleat.primitives.cap_array import (DUMMY, ArrayError, Group, binary_grid, cap_array, centroids, counts,
                                         pitches, track_slots)

@@ -1,16 +1,15 @@
 # cdac_weights and cdac_codes bench cross-check
 
-import math
-import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from bench_output import BenchError, figure, read_figures, run_ngspice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "cdac_weights"
@@ -52,14 +51,7 @@ VOIDED = {
 # Longest make or ngspice run, in seconds
 TIMEOUT = 30
 
-# Output lines
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|aborted|failed!|no such vector|could not find"
-                   r"|too (many|few) parameters|interrupted")
 
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -69,31 +61,7 @@ class Deck:
     ports: list
 
 
-# Figures
-def read_figures(text):
-    """{name: value} from the `name = value` lines of a bench output. A figure line that does not parse raises."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
 
-        # Refuse anything but one finite number
-        name, value = match[1].lower(), match[2].strip()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"can't read figure line {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"figure line {line.strip()!r} holds no finite number")
-        figures[name] = number
-    return figures
-
-
-def figure(figures, name, where):
-    if name not in figures:
-        raise BenchError(f"{where} printed no {name} (only {', '.join(sorted(figures)) or 'no figures'})")
-    return figures[name]
 
 
 def dnl_limit():
@@ -176,28 +144,7 @@ def write_deck(folder, stand_in, deck):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-def run_ngspice(folder):
-    """What ngspice printed on the deck in folder. An exit code, a reported error or a time-out raises."""
-    started = time.monotonic()
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    try:
-        done = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice took over {TIMEOUT} s on {folder / 'deck.sp'}") from None
-    log = folder / "ngspice.log"
-    log.write_text(done.stdout + done.stderr)
 
-    # Check the exit code, then the reported errors
-    lines = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-    errors = [line for line in lines if ERROR.search(line)]
-    if done.returncode != 0:
-        reasons = errors or [line.strip() for line in done.stderr.splitlines() if line.strip()]
-        raise BenchError(f"ngspice exited with {done.returncode}: {'; '.join(reasons[:3])}; see {log}")
-    if errors:
-        raise BenchError(f"ngspice reported {'; '.join(errors[:3])}; see {log}")
-    print(f"  ngspice took {time.monotonic() - started:.2f} s")
-    return done.stdout
 
 
 def simulate(deck, case, folder):
@@ -205,7 +152,7 @@ def simulate(deck, case, folder):
     stand_in = CASES / f"{case}.spice"
     check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), deck.ports, stand_in.name)
     write_deck(folder, stand_in, deck)
-    return read_figures(run_ngspice(folder))
+    return read_figures(run_ngspice(folder, TIMEOUT))
 
 
 def group_units(case, bit):
@@ -247,7 +194,7 @@ def ideal_output(decks, tmp_path_factory):
     stand_in = CASES / "ideal.spice"
     check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), decks["cdac_weights"].ports, stand_in.name)
     write_deck(folder, stand_in, decks["cdac_weights"])
-    return run_ngspice(folder)
+    return run_ngspice(folder, TIMEOUT)
 
 
 def test_ideal_weights(ideal_output):

@@ -1,14 +1,11 @@
 # mdac_caps bench cross-check
 
-import math
-import os
-import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from bench_output import BenchError, figure, read_figures, run_ngspice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "mdac_caps"
@@ -32,36 +29,10 @@ CASES_BY_NAME = {
 RELATIVE_TOLERANCE = 1e-6
 UNIT_TOLERANCE_F = 1e-19
 
+# Longest ngspice run, in seconds
 TIMEOUT = 30
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|aborted|failed!|no such vector|could not find")
 
 
-class BenchError(Exception):
-    pass
-
-
-def read_figures(text):
-    """{name: value} of the `name = value` lines. A figure line that holds no finite number raises."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2].strip())
-        except ValueError:
-            raise BenchError(f"can't read figure line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"figure line {line.strip()!r} holds no finite number")
-        figures[match[1].lower()] = value
-    return figures
-
-
-def figure(figures, name):
-    if name not in figures:
-        raise BenchError(f"the bench printed no {name} (only {', '.join(sorted(figures))})")
-    return figures[name]
 
 
 def ratio_limit():
@@ -72,38 +43,30 @@ def ratio_limit():
 
 def simulate(case, folder):
     # Stand-in, the bench's body and the supply parameter, in a folder of its own
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     body = DECK.read_text().split("\n", 1)[1]
     deck = f"* mdac_caps on {case}\n.param vdd={VDD}\n.include {CASES / (case + '.spice')}\n{body}"
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     print(f"mdac_caps: running {case}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or ERROR.search(output):
-        raise BenchError(f"ngspice failed on {case}: {output[-400:]}")
-    return output
+    return run_ngspice(folder, TIMEOUT)
 
 
 @pytest.mark.parametrize("case", sorted(CASES_BY_NAME))
 def test_stand_in_ratio(case, tmp_path):
     figures = read_figures(simulate(case, tmp_path))
     error, ratio_p = CASES_BY_NAME[case]
-    measured = figure(figures, "ratio_diff_error")
+    measured = figure(figures, "ratio_diff_error", "mdac_caps")
     print(f"mdac_caps: {case} ratio_diff_error {measured:.6g}, hand {error:.6g}")
     assert measured == pytest.approx(error, rel=RELATIVE_TOLERANCE, abs=1e-12)
-    assert figure(figures, "ratio_p") == pytest.approx(ratio_p, rel=RELATIVE_TOLERANCE)
-    assert figure(figures, "unit_n1_f") == pytest.approx(60e-15, abs=UNIT_TOLERANCE_F)
+    assert figure(figures, "ratio_p", "mdac_caps") == pytest.approx(ratio_p, rel=RELATIVE_TOLERANCE)
+    assert figure(figures, "unit_n1_f", "mdac_caps") == pytest.approx(60e-15, abs=UNIT_TOLERANCE_F)
 
 
 def test_planted_units_straddle_the_limit(tmp_path):
     # One unit just inside the row and one just past it
     limit = ratio_limit()
-    inside = figure(read_figures(simulate("large_unit_inside", tmp_path)), "ratio_diff_error")
-    past = figure(read_figures(simulate("large_unit_past", tmp_path)), "ratio_diff_error")
+    inside = figure(read_figures(simulate("large_unit_inside", tmp_path)), "ratio_diff_error", "mdac_caps")
+    past = figure(read_figures(simulate("large_unit_past", tmp_path)), "ratio_diff_error", "mdac_caps")
     print(f"mdac_caps: limit {limit}, inside {inside:.4g}, past {past:.4g}")
     assert inside < limit < past
 
@@ -111,15 +74,15 @@ def test_planted_units_straddle_the_limit(tmp_path):
 def test_coupling_across_the_sides_counts(tmp_path):
     # The single-ended ratios miss a plate's charge onto the other side, the differential one sees it
     figures = read_figures(simulate("cross_coupling", tmp_path))
-    assert figure(figures, "ratio_error") == pytest.approx(0.0, abs=1e-9)
-    assert figure(figures, "ratio_diff_error") > ratio_limit()
+    assert figure(figures, "ratio_error", "mdac_caps") == pytest.approx(0.0, abs=1e-9)
+    assert figure(figures, "ratio_diff_error", "mdac_caps") > ratio_limit()
 
 
 def test_missing_figure_line_fails(tmp_path):
     text = simulate("ideal", tmp_path)
     kept = "\n".join(line for line in text.splitlines() if not line.strip().startswith("ratio_diff_error"))
-    with pytest.raises(BenchError, match="ratio_diff_error"):
-        figure(read_figures(kept), "ratio_diff_error")
+    with pytest.raises(BenchError, match="printed no ratio_diff_error"):
+        figure(read_figures(kept), "ratio_diff_error", "mdac_caps")
 
 
 def test_garbled_figure_line_fails():

@@ -2,15 +2,14 @@
 
 import cmath
 import math
-import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from bench_output import BenchError, figure, read_figures, run_ngspice
 from cleat.netlist import logical_lines, parse_number
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -30,14 +29,7 @@ GAIN_FREQUENCY = 1e3
 # Longest make or ngspice run, in seconds
 TIMEOUT = 30
 
-# Output lines
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|aborted|failed!|no such vector|could not find"
-                   r"|too (many|few) parameters|interrupted")
 
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -47,31 +39,7 @@ class Bench:
     reference_current: float
 
 
-# Figures
-def read_figures(text):
-    """{name: value} from the `name = value` lines of a bench output. A figure line that does not parse raises."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
 
-        # Refuse anything but one finite number
-        name, value = match[1].lower(), match[2].strip()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"can't read figure line {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"figure line {line.strip()!r} holds no finite number")
-        figures[name] = number
-    return figures
-
-
-def figure(figures, name, where):
-    if name not in figures:
-        raise BenchError(f"{where} printed no {name} (only {', '.join(sorted(figures))})")
-    return figures[name]
 
 
 # Decks
@@ -151,28 +119,7 @@ def write_deck(folder, stand_in, bench):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-def run_ngspice(folder):
-    """What ngspice printed on the deck in folder. An exit code, a reported error or a time-out raises."""
-    started = time.monotonic()
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice took over {TIMEOUT} s on {folder / 'deck.sp'}") from None
-    log = folder / "ngspice.log"
-    log.write_text(done.stdout + done.stderr)
 
-    # Check the exit code, then the reported errors
-    lines = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-    errors = [line for line in lines if ERROR.search(line)]
-    if done.returncode != 0:
-        reasons = errors or [line.strip() for line in done.stderr.splitlines() if line.strip()]
-        raise BenchError(f"ngspice exited with {done.returncode}: {'; '.join(reasons[:3])}; see {log}")
-    if errors:
-        raise BenchError(f"ngspice reported {'; '.join(errors[:3])}; see {log}")
-    print(f"  ngspice took {time.monotonic() - started:.2f} s")
-    return done.stdout
 
 
 def stand_in_values(case):
@@ -186,7 +133,7 @@ def simulate(bench, case, folder):
     ports, parameters = subcircuit_header(stand_in.read_text(), stand_in.name)
     check_ports(ports, bench.ports, stand_in.name)
     write_deck(folder, stand_in, bench)
-    return read_figures(run_ngspice(folder)), parameters
+    return read_figures(run_ngspice(folder, TIMEOUT)), parameters
 
 
 # Closed forms
@@ -323,7 +270,7 @@ def test_stand_in_without_cmfb_in_fails(bench, tmp_path):
     # Run ngspice on it anyway, as signoff would without the port check
     write_deck(tmp_path / "unchecked", CASES / "missing_cmfb_in.spice", bench)
     with pytest.raises(BenchError, match="ngspice exited") as caught:
-        run_ngspice(tmp_path / "unchecked")
+        run_ngspice(tmp_path / "unchecked", TIMEOUT)
     print(f"  ngspice refuses it: {caught.value}")
 
 

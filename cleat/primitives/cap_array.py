@@ -179,6 +179,16 @@ def check_grid(grid, groups, top, up):
                                      f"{'up' if going_up else 'down'} past other units")
 
 
+def first_appearance(cells):
+    # Keys in the order that they first appear, row by row
+    order = []
+    for row in cells:
+        for key in row:
+            if key not in order:
+                order.append(key)
+    return order
+
+
 def route_bottoms(array, groups, bus_side, pitch_x, pitch_y):
     cell, unit = array.cell, array.unit
     rows, columns = len(array.grid), len(array.grid[0])
@@ -186,11 +196,7 @@ def route_bottoms(array, groups, bus_side, pitch_x, pitch_y):
     half_via = MAGIC_VIA_NM // 2
 
     # Buses beyond the ring, the nearest first, in the order that the groups first appear
-    order = []
-    for row in array.grid:
-        for key in row:
-            if key not in order:
-                order.append(key)
+    order = first_appearance(array.grid)
     ring_edge = ring_outer(array, pitch_x, pitch_y)
     if bus_side == "left":
         bus_x = {key: ring_edge.left - BUS_CLEARANCE - BUS_WIDTH // 2 - index * BUS_PITCH
@@ -202,10 +208,7 @@ def route_bottoms(array, groups, bus_side, pitch_x, pitch_y):
     # One Metal4 track per group in each row
     spans = {key: [] for key in order}
     for row in range(rows):
-        present = []
-        for key in array.grid[row]:
-            if key not in present:
-                present.append(key)
+        present = first_appearance([array.grid[row]])
         if len(present) > len(slots):
             raise ArrayError(f"{cell.name}: row {row} holds {len(present)} groups, but a "
                              f"{unit / 1000} um unit has room for {len(slots)} tracks")
@@ -260,11 +263,7 @@ def route_columns(array, groups, bus_side, pitch_x, pitch_y, below_straps=False)
     half_via = MAGIC_VIA_NM // 2
 
     # Buses below the ring, the nearest first, in the order that the groups first appear
-    order = []
-    for row in array.grid:
-        for key in row:
-            if key not in order:
-                order.append(key)
+    order = first_appearance(array.grid)
     ring = ring_outer(array, pitch_x, pitch_y)
     first = ring.bottom - BUS_CLEARANCE - BUS_WIDTH // 2
     if below_straps:
@@ -274,11 +273,7 @@ def route_columns(array, groups, bus_side, pitch_x, pitch_y, below_straps=False)
     # One Metal4 track per group in each column, each plate reaching it through a tab and a Metal3 jog
     spans = {key: [] for key in order}
     for column in range(columns):
-        present = []
-        for row in range(rows - 1, -1, -1):
-            key = array.grid[row][column]
-            if key not in present:
-                present.append(key)
+        present = first_appearance([[array.grid[row][column] for row in range(rows - 1, -1, -1)]])
         if len(present) > len(slots):
             raise ArrayError(f"{cell.name}: column {column} holds {len(present)} groups, but a "
                              f"{unit / 1000} um unit has room for {len(slots)} tracks")

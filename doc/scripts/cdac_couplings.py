@@ -1,6 +1,5 @@
 # C-DAC wiring couplings
 
-import re
 import sys
 from pathlib import Path
 
