@@ -11,7 +11,7 @@ from cleat.cell import Cell, via_stack
 from cleat.geometry import Rect
 from cleat.magic import build
 from cleat.netlist import device, read_devices
-from cleat.primitives.cap_array import (Group, binary_grid, cap_array, draw_unit, pitches, top_via1_box,
+from cleat.primitives.cap_array import (Group, binary_grid, cap_array, draw_unit, top_via1_box,
                                         top_via2_box, via4_offset)
 from cleat.primitives.guard_ring import RING_WIDTH
 from cleat.primitives.logic_column import Half, Stage, logic_column
@@ -146,7 +146,6 @@ def main():
     # Arrays and driver columns
     arrays = {side: array(devices, side) for side in SIDES}
     left, right = columns(devices)
-    pitch_x, pitch_y = pitches(arrays["P"].unit)
 
     # P array at the origin, its drops beyond the bus ends, then the left column, its bottom on the ring's
     array_p, array_n = arrays["P"], arrays["N"]
