@@ -20,10 +20,10 @@ GALLERY := $(GALLERY_MOS) gallery_cap_binary gallery_cap_pair
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
 GALLERY_GDS := $(GALLERY:%=build/gds/%.gds)
 
-.PHONY: all install netlists gallery ota_fc mdac_array cdac_da benches check-rings check-rings-ota check-rings-cdac signoff signoff-gallery signoff-residue-amp \
+.PHONY: all install netlists gallery ota_fc mdac_array cdac_da boot_switch benches check-rings check-rings-ota check-rings-cdac check-rings-boot signoff signoff-gallery signoff-residue-amp signoff-boot-switch \
 	signoff-full test clean
 
-all: gallery ota_fc mdac_array cdac_da benches
+all: gallery ota_fc mdac_array cdac_da boot_switch benches
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -53,17 +53,29 @@ build/netlist/cdac_da.spice: blocks/cdac_da/cdac_da.sch
 	$(XSCHEM) -o build/netlist -N cdac_da.spice $<
 	@grep -q '^.subckt cdac_da ' $@ || { echo "xschem wrote no subcircuit cdac_da into $@"; exit 1; }
 
-netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice
+# The switch's schematic and symbol are written by a script too
+blocks/boot_switch/boot_switch.sch blocks/boot_switch/boot_switch.sym: blocks/boot_switch/schematic.py
+	$(PYTHON) blocks/boot_switch/schematic.py
+
+build/netlist/boot_switch.spice: blocks/boot_switch/boot_switch.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N boot_switch.spice $<
+	@grep -q '^.subckt boot_switch ' $@ || { echo "xschem wrote no subcircuit boot_switch into $@"; exit 1; }
+
+netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice \
+	build/netlist/boot_switch.spice
 
 # Bench decks from the bench schematics
-BLOCK_VIEWS := $(wildcard blocks/*/*.sym blocks/*/*.sch) blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch
+BLOCK_VIEWS := $(wildcard blocks/*/*.sym blocks/*/*.sch) blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch \
+	blocks/boot_switch/boot_switch.sym blocks/boot_switch/boot_switch.sch
 
 build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
 	$(XSCHEM_BENCH) -o build/bench -N $*.spice $<
 	@grep -q '^.control' $@ || { echo "xschem wrote no control section into $@"; exit 1; }
 
-benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice
+benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice \
+	build/bench/boot_switch_dc.spice build/bench/boot_switch_tran.spice
 
 # Layouts from the recipes
 gallery: $(GALLERY_NETLISTS)
@@ -78,6 +90,9 @@ mdac_array: build/netlist/mdac_array.spice
 cdac_da: build/netlist/cdac_da.spice
 	$(PYTHON) blocks/cdac_da/layout.py
 
+boot_switch: build/netlist/boot_switch.spice
+	$(PYTHON) blocks/boot_switch/layout.py
+
 check-rings: gallery
 	@for cell in $(GALLERY_MOS); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
 
@@ -87,13 +102,19 @@ check-rings-ota: ota_fc
 check-rings-cdac: cdac_da
 	$(PYTHON) -m cleat.checks.guard_rings build/gds/cdac_da.gds cdac_da
 
+check-rings-boot: boot_switch
+	$(PYTHON) -m cleat.checks.guard_rings build/gds/boot_switch.gds boot_switch
+
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
 signoff-residue-amp: ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
 	signoff run signoff/residue_amp_short.toml
 
-signoff: install signoff-gallery signoff-residue-amp
+signoff-boot-switch: boot_switch benches check-rings-boot
+	signoff run signoff/boot_switch.toml
+
+signoff: install signoff-gallery signoff-residue-amp signoff-boot-switch
 
 # The full specification, which a release needs; it takes hours on two cores
 signoff-full: install ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
@@ -107,6 +128,8 @@ test: install
 	  echo "test: gallery build and sign-off took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-residue-amp || exit 1; \
 	  echo "test: residue amplifier build and short-form sign-off took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-boot-switch || exit 1; \
+	  echo "test: constant-VGS switch build and sign-off took $$(( $$(date +%s) - start )) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

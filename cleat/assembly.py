@@ -132,7 +132,7 @@ def check_spacing(placements):
                                     f"{GROUP_GAP / 1000} um of group {first.name} at {first.x}, {first.y}")
 
 
-def routed_nets(placements, ports):
+def routed_nets(placements, ports, inner=()):
     # Shared nets, ports and rails
     counts = {}
     for placement in placements:
@@ -142,7 +142,7 @@ def routed_nets(placements, ports):
     if missing:
         raise AssemblyError(f"port nets {missing} are in no group (groups hold {sorted(counts)})")
     shared = {net for net, count in counts.items() if count > 1}
-    return sorted(shared | set(ports) | {placement.rail for placement in placements})
+    return sorted(shared | set(ports) | set(inner) | {placement.rail for placement in placements})
 
 
 def stub_requests(placements, routed):
@@ -195,14 +195,21 @@ def allocate(requests, trunk_x):
     return stubs
 
 
-def assemble(name, placements, ports):
+def assemble(name, placements, ports, inner=(), order=None):
+    """Join placed groups by one Metal5 trunk per shared net. Ports get a trunk and a label, and inner nets a
+    trunk without a label, for parts that the caller joins to them. order, where given, lists every trunk from
+    left to right, so that a sensitive net gets quiet neighbours; otherwise the trunks stand in name order."""
     # Inputs and spacing
     if not placements:
         raise AssemblyError(f"{name}: no groups to assemble")
     if not isinstance(ports, dict):
         raise AssemblyError(f"{name}: ports must map net names to port names, not {ports!r:.60}")
     check_spacing(placements)
-    routed = routed_nets(placements, ports)
+    routed = routed_nets(placements, ports, inner)
+    if order is not None:
+        if sorted(order) != routed:
+            raise AssemblyError(f"{name}: the trunk order {list(order)} must list exactly the trunks {routed}")
+        routed = list(order)
 
     # Groups in the block
     block = Cell(name)

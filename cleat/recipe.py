@@ -43,7 +43,7 @@ def pair(name, devices, first_name, second_name, dummies=None, rows=2):
     return drawn
 
 
-def group(name, devices, letters, patterns, dummies, apart=None):
+def group(name, devices, letters, patterns, dummies, apart=None, rail=None):
     # Draw schematic devices of one finger size as one matched group and check its dummies
     sizes = {}
     for letter, instance in letters.items():
@@ -61,9 +61,12 @@ def group(name, devices, letters, patterns, dummies, apart=None):
     for letter, instance in letters.items():
         one = device(devices, instance)
         fingers[letter] = Finger(one.gate, one.source, one.drain, width, length)
-    drawn = matched_group(name, kind, patterns, fingers, {}, apart=apart)
-    check_dummies(name, drawn[1], listed(devices, list(letters.values()) + dummies), MOS_LAYERS[kind]["off_rail"],
-                  width, length)
+    rail = rail or MOS_LAYERS[kind]["off_rail"]
+    bodies = {device(devices, instance).body for instance in letters.values()}
+    if bodies != {rail}:
+        raise RecipeError(f"{name}: the group's ring is {rail}, but its devices' bodies are {sorted(bodies)}")
+    drawn = matched_group(name, kind, patterns, fingers, {}, apart=apart, rail=rail)
+    check_dummies(name, drawn[1], listed(devices, list(letters.values()) + dummies), rail, width, length)
     return drawn
 
 

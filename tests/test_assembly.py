@@ -235,3 +235,24 @@ def test_stub_tracks_running_out_fails():
     with pytest.raises(AssemblyError, match="no free Metal4 track") as caught:
         assemble("block", [place((cell, rows, crowded), 0, 0)], ports)
     print(f"  {caught.value}")
+
+
+def test_inner_net_gets_a_trunk_without_a_label():
+    print("assemble: OUT as an inner net gets its trunk but no port label")
+    ports = {net: port for net, port in PORTS.items() if net != "OUT"}
+    block, trunks, _ = assemble("block", stack([[lower_group()], [upper_group()]]), ports, inner=["OUT"])
+    assert "OUT" in trunks
+    assert "OUT" not in {label.net for label in block.labels}
+
+
+def test_trunk_order_is_kept():
+    print("assemble: trunks stand left to right in the order given")
+    order = ["VSS", "OUT", "MID", "BIAS", "VDD"]
+    _, trunks, _ = assemble("block", stack([[lower_group()], [upper_group()]]), PORTS, order=order)
+    assert sorted(trunks, key=lambda net: trunks[net].left) == order
+
+
+@pytest.mark.parametrize("order", [["VSS", "OUT", "MID", "BIAS"], ["VSS", "OUT", "MID", "BIAS", "VDD", "EXTRA"]])
+def test_trunk_order_that_misses_or_adds_a_trunk_fails(order):
+    with pytest.raises(AssemblyError, match="trunk order"):
+        assemble("block", stack([[lower_group()], [upper_group()]]), PORTS, order=order)

@@ -442,3 +442,10 @@ def test_recipe_group_refuses_mixed_sizes_and_multipliers():
     for letters in [{"A": "M1", "B": "M4"}, {"A": "M4", "B": "M1"}]:
         with pytest.raises(RecipeError, match="M4 has m=2"):
             group("group", devices, letters, ["DAABBD"], ["MD1"])
+
+
+def test_group_ring_must_be_the_devices_body():
+    # A group drawn on a ring other than its devices' body net fails
+    devices = read_devices(CASES / "group.spice", "group")
+    with pytest.raises(RecipeError, match="bodies"):
+        group("group", devices, {"A": "M1"}, ["AA"], [], rail="TOP")

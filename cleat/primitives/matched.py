@@ -10,9 +10,10 @@ ROW_GAP = 600
 RING_CLEARANCE = 500
 
 
-def matched_group(name, kind, patterns, devices, ports, guard=True, apart=None):
+def matched_group(name, kind, patterns, devices, ports, guard=True, apart=None, rail=None):
+    # The rail is the ring's net, the off rail unless a group's body sits elsewhere
     layers = MOS_LAYERS[kind]
-    rail = layers["off_rail"]
+    rail = rail or layers["off_rail"]
     cell = Cell(name)
 
     # Stack the rows
