@@ -120,6 +120,12 @@ let injection_levels[1] = injection_0p55_v
 let injection_levels[2] = injection_0p80_v
 let injection_spread_v = vecmax(injection_levels) - vecmin(injection_levels)
 
+* Boost as a fraction of VDD, 100 ps before the first turn-off (A at 0.3 V) and the second (A at 0.8 V)
+meas tran lift_low find gate_light at=33.9n
+meas tran lift_high find gate_light at=83.9n
+let boost_0p30 = lift_low / v(vdd)[0]
+let boost_0p80 = lift_high / v(vdd)[0]
+
 * Stress of every MOS device
 * List each device of blocks/boot_switch/schematic.py as drain, gate and source, where the load net stands for B.
 * tests/test_boot_switch_benches.py checks this list and the one below against the cell's netlist, so change all
@@ -180,7 +186,7 @@ if step_smallest lt 0.1
 else
   print turn_on_s turn_off_s turn_on_0p3pf_s turn_off_0p3pf_s
   print injection_0p30_v injection_0p55_v injection_0p80_v injection_spread_v
-  print stress_v
+  print stress_v boost_0p30 boost_0p80
   echo stress: largest on $devices[$&worst] of x$worst_load
 end
 .endc
