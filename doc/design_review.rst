@@ -78,3 +78,26 @@ Cases of the second reading
      - risks the residue rows
      - In the runs without mismatch, the residue bench also compares the differential output at the read time with the charge-balance value from the extracted capacitors and the applied codes, less one common offset, and fails beyond one correction LSB.
      - The locked row residue_charge_balance of the residue amplifier specification. The residue bench that measures it is not built yet, so the row is open in ``signoff/pending``.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - Each C-DAC step reaches the virtual ground through the PH2 feedback switch, and a plain gate of 12.4 kOhm at ss_cold leaves a time constant of 0.8 ns against a step window of 1.0 ns.
+     - blocks the residue rows
+     - The feedback switch is the constant-VGS cell ``boot_switch`` of at most 2 kOhm, the SA logic sets its delays, and the residue bench prints step_settling_lsb.
+     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 607 Ohm at worst (``doc/boot_switch.rst``). The SA logic and the residue bench are not built yet.
+   * - R13
+     - The PHOP switch's pole was estimated with the wrong capacitance, and a plain gate large enough for it injects a charge that follows the residue.
+     - risks the residue rows
+     - The pole counts the op-amp's own output capacitance in series with the load, and the PHOP switch is the constant-VGS cell.
+     - ``boot_switch`` meets injection_spread at every corner of the full form after extraction, 0.24 mV at worst into 0.3 pF, with its overlap compensation (``doc/boot_switch.rst``). The top cell, which places the switches, is not built yet.
