@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017, paper 28.7. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`). The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
@@ -22,8 +22,8 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python dependencies, builds every netlist, bench deck and layout from source and runs `signoff run` on the primitive gallery and on the short form of the residue amplifier |
-| `make test` | runs the tests, then the gallery and the residue amplifier builds and sign-offs, then prints `signoff/pending` |
+| `make signoff` | installs the Python dependencies, builds every netlist, bench deck and layout from source and runs `signoff run` on the primitive gallery, on the short form of the residue amplifier and on the constant-VGS switch (`signoff/boot_switch.toml`) |
+| `make test` | runs the tests, then the builds and sign-offs of the gallery, the residue amplifier and the switch, then prints `signoff/pending` |
 | `make signoff-full` | runs the full specification of the residue amplifier, which a release needs |
 
 `.ci/run` calls `make test` with an empty home folder.
@@ -57,7 +57,7 @@ A capacitor array takes its unit size from the schematic, where each group is an
 
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc` and `make check-rings-cdac` on the drivers of `cdac_da`.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc`, `make check-rings-cdac` on the drivers of `cdac_da` and `make check-rings-boot` on `boot_switch`.
 
 ## Layout of the repository
 
@@ -66,6 +66,6 @@ A capacitor array takes its unit size from the schematic, where each group is an
 | `cleat/` | the library: technology, geometry, Tcl writer, Magic runner, netlist reader, primitives, checks |
 | `blocks/` | schematics and layout recipes |
 | `benches/` | ngspice benches |
-| `signoff/` | sign-off configurations (`primitives.toml`, `residue_amp.toml`, `residue_amp_short.toml` and the design file they share), the copies of the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`primitives.toml`, `residue_amp.toml`, `residue_amp_short.toml` and the design file they share, `boot_switch.toml` and `boot_switch_full.toml` with theirs), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files from elsewhere and `faults/` for the planted patches |
 | `doc/` | design review, datasheets, their pictures and the scripts that draw them (`doc/scripts/`, which need the `doc` extra: `pip install -e '.[doc]'`) |
