@@ -60,18 +60,21 @@ class Sheet:
 
 def symbol(ports, writer):
     """An xschem symbol with the inputs left, the outputs right, VDD on top and VSS below."""
+    left = [net for net, direction in ports if direction == "in"]
+    right = [net for net, direction in ports if direction in ("out", "inout") and net not in ("VDD", "VSS")]
+
+    # Box tall enough for the longer side
+    bottom = max(220, -200 + 40 * len(left) + 20, -40 + 80 * len(right) + 20)
     lines = [
         "v {xschem version=3.4.8RC file_version=1.2}",
         "G {}",
         'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
         "V {}", "S {}", "E {}",
-        "B 4 -100 -220 100 220 {}",
-        f"T {{written by {writer}}} -100 240 0 0 0.15 0.15 {{}}",
+        f"B 4 -100 -220 100 {bottom} {{}}",
+        f"T {{written by {writer}}} -100 {bottom + 20} 0 0 0.15 0.15 {{}}",
         "T {@symname} -60 -10 0 0 0.3 0.3 {}",
         "T {@name} 60 -250 0 0 0.2 0.2 {}",
     ]
-    left = [net for net, direction in ports if direction == "in"]
-    right = [net for net, direction in ports if direction in ("out", "inout") and net not in ("VDD", "VSS")]
     for index, net in enumerate(left):
         y = -200 + index * 40
         lines += [f"B 5 -182.5 {y - 2.5} -177.5 {y + 2.5} {{name={net} dir=in}}",
@@ -81,8 +84,8 @@ def symbol(ports, writer):
         y = -40 + index * 80
         lines += [f"B 5 177.5 {y - 2.5} 182.5 {y + 2.5} {{name={net} dir={directions[net]}}}",
                   f"L 7 100 {y} 180 {y} {{}}", f"T {{{net}}} 55 {y - 8} 0 0 0.2 0.2 {{}}"]
-    for net, y in (("VDD", -300), ("VSS", 300)):
-        edge = -220 if y < 0 else 220
+    for net, y in (("VDD", -300), ("VSS", bottom + 80)):
+        edge = -220 if y < 0 else bottom
         lines += [f"B 5 -2.5 {y - 2.5} 2.5 {y + 2.5} {{name={net} dir=inout}}",
                   f"L 7 0 {y} 0 {edge} {{}}", f"T {{{net}}} 5 {y - 8 if y < 0 else y - 20} 0 0 0.2 0.2 {{}}"]
     return "\n".join(lines) + "\n"
