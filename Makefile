@@ -20,10 +20,11 @@ GALLERY := $(GALLERY_MOS) gallery_cap_binary gallery_cap_pair
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
 GALLERY_GDS := $(GALLERY:%=build/gds/%.gds)
 
-.PHONY: all install netlists gallery ota_fc mdac_array cdac_da boot_switch benches check-rings check-rings-ota check-rings-cdac check-rings-boot signoff signoff-gallery signoff-residue-amp signoff-boot-switch \
+.PHONY: all install netlists gallery ota_fc mdac_array cdac_da boot_switch comparator benches check-rings check-rings-ota \
+	check-rings-cdac check-rings-boot check-rings-comparator signoff signoff-gallery signoff-residue-amp signoff-boot-switch \
 	signoff-full test clean
 
-all: gallery ota_fc mdac_array cdac_da boot_switch benches
+all: gallery ota_fc mdac_array cdac_da boot_switch comparator benches
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -48,6 +49,15 @@ build/netlist/mdac_array.spice: blocks/mdac_array/mdac_array.sch
 blocks/cdac_da/cdac_da.sch blocks/cdac_da/cdac_da.sym: blocks/cdac_da/schematic.py
 	$(PYTHON) blocks/cdac_da/schematic.py
 
+# The comparator's schematic and symbol are written by a script too
+blocks/comparator/comparator.sch blocks/comparator/comparator.sym: blocks/comparator/schematic.py
+	$(PYTHON) blocks/comparator/schematic.py
+
+build/netlist/comparator.spice: blocks/comparator/comparator.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N comparator.spice $<
+	@grep -q '^.subckt comparator ' $@ || { echo "xschem wrote no subcircuit comparator into $@"; exit 1; }
+
 build/netlist/cdac_da.spice: blocks/cdac_da/cdac_da.sch
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N cdac_da.spice $<
@@ -63,11 +73,12 @@ build/netlist/boot_switch.spice: blocks/boot_switch/boot_switch.sch
 	@grep -q '^.subckt boot_switch ' $@ || { echo "xschem wrote no subcircuit boot_switch into $@"; exit 1; }
 
 netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice \
-	build/netlist/boot_switch.spice
+	build/netlist/boot_switch.spice build/netlist/comparator.spice
 
 # Bench decks from the bench schematics
 BLOCK_VIEWS := $(wildcard blocks/*/*.sym blocks/*/*.sch) blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch \
-	blocks/boot_switch/boot_switch.sym blocks/boot_switch/boot_switch.sch
+	blocks/boot_switch/boot_switch.sym blocks/boot_switch/boot_switch.sch blocks/comparator/comparator.sym \
+	blocks/comparator/comparator.sch
 
 build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
@@ -75,7 +86,8 @@ build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 	@grep -q '^.control' $@ || { echo "xschem wrote no control section into $@"; exit 1; }
 
 benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice \
-	build/bench/boot_switch_dc.spice build/bench/boot_switch_tran.spice
+	build/bench/boot_switch_dc.spice build/bench/boot_switch_tran.spice build/bench/comp_offset.spice \
+	build/bench/comp_noise.spice build/bench/comp_delay.spice
 
 # Layouts from the recipes
 gallery: $(GALLERY_NETLISTS)
@@ -93,6 +105,9 @@ cdac_da: build/netlist/cdac_da.spice
 boot_switch: build/netlist/boot_switch.spice
 	$(PYTHON) blocks/boot_switch/layout.py
 
+comparator: build/netlist/comparator.spice
+	$(PYTHON) blocks/comparator/layout.py
+
 check-rings: gallery
 	@for cell in $(GALLERY_MOS); do $(PYTHON) -m cleat.checks.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
 
@@ -105,10 +120,14 @@ check-rings-cdac: cdac_da
 check-rings-boot: boot_switch
 	$(PYTHON) -m cleat.checks.guard_rings build/gds/boot_switch.gds boot_switch
 
+check-rings-comparator: comparator
+	$(PYTHON) -m cleat.checks.guard_rings build/gds/comparator.gds comparator
+
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
-signoff-residue-amp: ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
+signoff-residue-amp: ota_fc mdac_array cdac_da comparator benches check-rings-ota check-rings-cdac \
+	check-rings-comparator
 	signoff run signoff/residue_amp_short.toml
 
 signoff-boot-switch: boot_switch benches check-rings-boot
@@ -117,7 +136,8 @@ signoff-boot-switch: boot_switch benches check-rings-boot
 signoff: install signoff-gallery signoff-residue-amp signoff-boot-switch
 
 # The full specification, which a release needs; it takes hours on two cores
-signoff-full: install ota_fc mdac_array cdac_da benches check-rings-ota check-rings-cdac
+signoff-full: install ota_fc mdac_array cdac_da comparator benches check-rings-ota check-rings-cdac \
+	check-rings-comparator
 	signoff run signoff/residue_amp.toml
 
 # Run each step with its wall time
