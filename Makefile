@@ -87,7 +87,10 @@ build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 
 benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice \
 	build/bench/boot_switch_dc.spice build/bench/boot_switch_tran.spice build/bench/comp_offset.spice \
-	build/bench/comp_noise.spice build/bench/comp_delay.spice
+	build/bench/comp_noise.spice build/bench/comp_delay.spice build/bench/residue.spice
+
+# The residue bench draws the SA logic from its own symbol
+build/bench/residue.spice: benches/sa_logic.sym
 
 # Layouts from the recipes
 gallery: $(GALLERY_NETLISTS)

@@ -58,8 +58,9 @@ class Sheet:
         return "\n".join(header + self.lines) + "\n"
 
 
-def symbol(ports, writer):
-    """An xschem symbol with the inputs left, the outputs right, VDD on top and VSS below."""
+def symbol(ports, writer, definition=None):
+    """An xschem symbol with the inputs left, the outputs right, VDD on top and VSS below. With a definition the
+    netlister writes that text in place of the cell's schematic, for a cell whose schematic is not drawn yet."""
     left = [net for net, direction in ports if direction == "in"]
     right = [net for net, direction in ports if direction in ("out", "inout") and net not in ("VDD", "VSS")]
 
@@ -68,7 +69,8 @@ def symbol(ports, writer):
     lines = [
         "v {xschem version=3.4.8RC file_version=1.2}",
         "G {}",
-        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+        + (f'spice_sym_def="{definition}"\n' if definition else "") + "}",
         "V {}", "S {}", "E {}",
         f"B 4 -100 -220 100 {bottom} {{}}",
         f"T {{written by {writer}}} -100 {bottom + 20} 0 0 0.15 0.15 {{}}",

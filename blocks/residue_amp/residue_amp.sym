@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="* residue_amp is not drawn yet: the run supplies the cell or a stand-in"
 }
 V {}
 S {}

@@ -21,7 +21,11 @@ PORTS = ([("VINP", "in"), ("VINN", "in"), ("VCMI", "in"), ("VCMO", "in"), ("VREF
 
 
 def main():
-    (HERE / f"{CELL}.sym").write_text(symbol(PORTS, "blocks/residue_amp/symbol.py"))
+    # Keep xschem out of the missing schematic
+    # The top cell is not drawn yet, so a bench's deck carries a comment in place of the cell. signoff gives the
+    # cell, and a test its stand-in.
+    definition = f"* {CELL} is not drawn yet: the run supplies the cell or a stand-in"
+    (HERE / f"{CELL}.sym").write_text(symbol(PORTS, "blocks/residue_amp/symbol.py", definition))
     print(f"symbol: wrote {CELL}.sym", flush=True)
 
 

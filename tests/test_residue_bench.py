@@ -1,0 +1,355 @@
+# Residue bench cross-check
+
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bench_output import BenchError, figure, read_figures, run_ngspice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+STAND_IN = REPOSITORY / "tests" / "cases" / "residue" / "residue_amp.spice"
+DECK = REPOSITORY / "build" / "bench" / "residue.spice"
+LIMITS = REPOSITORY / "signoff" / "residue_amp_short.limits.toml"
+
+# Bench supply, as signoff sets it at the tt corner
+VDD = 1.08
+
+# Stand-in sizes, as its .param lines hold them
+UNIT_F = 60.5e-15
+PARASITIC_F = 110e-15
+CDAC_UNIT_F = 4.1e-15
+ATTENUATION_F = 47.1e-15
+OUTPUT_WIRING_F = 50e-15
+
+# Bench sizes and conditions, as benches/residue.sch holds them
+NEXT_STAGE_F = 150e-15
+REFERENCE_V = 0.4
+PH1E_OPENS_S = 16.5e-9
+
+# Agreement with the hand values
+LSB_TOLERANCE = 0.05
+SHIFT_TOLERANCE = 0.01
+
+# Settling row of the issue, in LSB
+STEP_SETTLING_LIMIT = 0.25
+
+# Longest make or ngspice run, in seconds
+TIMEOUT = 60
+
+
+# Deck
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, and the residue bench tests need it"
+    return path
+
+
+def instance_ports(text):
+    """The nets of the deck's xdut line, continuation lines included, without the cell's name."""
+    match = re.search(r"(?im)^xdut\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError("the residue deck has no xdut line")
+    words = match[1].replace("\n+", " ").split()
+    if words[-1].lower() != "residue_amp":
+        raise BenchError(f"the residue deck's xdut is a {words[-1]}, not a residue_amp")
+    return [word.upper() for word in words[:-1]]
+
+
+def subcircuit_ports(text, where):
+    """The ports of the .subckt residue_amp line of a stand-in, before its params."""
+    match = re.search(r"(?im)^\.subckt\s+residue_amp\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError(f"{where} has no .subckt residue_amp")
+    words = match[1].replace("\n+", " ").split()
+    if "params:" in [word.lower() for word in words]:
+        words = words[:[word.lower() for word in words].index("params:")]
+    return [word.upper() for word in words]
+
+
+@pytest.fixture(scope="module")
+def deck():
+    # Rebuild the deck when its schematic is newer
+    print("residue: make build/bench/residue.spice", flush=True)
+    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), "build/bench/residue.spice"], capture_output=True,
+                          text=True, timeout=TIMEOUT)
+    assert done.returncode == 0, f"make build/bench/residue.spice failed:\n{done.stdout}{done.stderr}"
+
+    # Check that the deck leaves the cell to the run
+    text = DECK.read_text()
+    assert re.search(r"(?m)^\.control\b", text), "residue.spice has no control section"
+    assert not re.search(r"(?im)^\.subckt\s+residue_amp\b", text), "residue.spice defines residue_amp itself"
+    ports = instance_ports(text)
+    print(f"residue: the deck's residue_amp has {len(ports)} ports", flush=True)
+    return text
+
+
+def stand_in(**settings):
+    """The stand-in's text with some of its parameters set."""
+    text = STAND_IN.read_text()
+    for name, value in settings.items():
+        pattern = rf"(?im)^(\+.*\b{name}=)\S+"
+        if not re.search(pattern, text):
+            raise BenchError(f"the stand-in has no parameter {name}")
+        text = re.sub(pattern, lambda match: f"{match[1]}{value}", text, count=1)
+    return text
+
+
+def write_deck(folder, stand_in_text, deck_text):
+    """A run folder with the bench deck on the stand-in and a start-up file of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "residue_amp.spice").write_text(stand_in_text)
+    body = deck_text.split("\n", 1)[1].replace("$ROOT", str(REPOSITORY))
+    lines = ["* residue cross-check", f".param vdd={VDD}", '.include "residue_amp.spice"', body]
+    (folder / "deck.sp").write_text("\n".join(lines))
+
+    # Give ngspice a .spiceinit in the run folder with one thread, so that a personal one can't change the run
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+
+def run(deck, folder, stand_in_text=None, deck_text=None, **settings):
+    """What the bench printed on the stand-in with some parameters set."""
+    text = stand_in_text if stand_in_text is not None else stand_in(**settings)
+    ports = subcircuit_ports(text, "the stand-in")
+    wanted = instance_ports(deck)
+    if ports != wanted:
+        missing = [port for port in wanted if port not in ports]
+        extra = [port for port in ports if port not in wanted]
+        raise BenchError(f"the stand-in's residue_amp has ports {' '.join(ports)}, the bench's has "
+                         f"{' '.join(wanted)}; missing {', '.join(missing) or 'none'}, extra "
+                         f"{', '.join(extra) or 'none'}")
+    write_deck(folder, text, deck_text if deck_text is not None else deck)
+    shown = ", ".join(f"{name}={value}" for name, value in settings.items()) or "nominal"
+    print(f"residue: stand-in, {shown}", flush=True)
+    return run_ngspice(folder, TIMEOUT)
+
+
+def limit(name):
+    """The max of a locked row."""
+    rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    limits = [row.get("max") for row in rows if row.get("name") == name]
+    assert limits and limits[0] is not None, f"{LIMITS} has no {name} row with a max"
+    return limits[0]
+
+
+def conversions(figures, name, where):
+    """A per-conversion figure of the six conversions, as a list."""
+    return [figure(figures, f"{name}_{number}", where) for number in range(1, 7)]
+
+
+# Hand values
+def hand_lsb():
+    """LSB steps of one C-DAC unit at the output and at the virtual ground, differential, from the stand-in's
+    capacitors and the bench's load."""
+    feedback_series = UNIT_F * (3 * UNIT_F + PARASITIC_F) / (4 * UNIT_F + PARASITIC_F)
+    output = NEXT_STAGE_F + OUTPUT_WIRING_F + feedback_series
+    top = 257 * CDAC_UNIT_F + ATTENUATION_F * output / (ATTENUATION_F + output)
+    top_step = CDAC_UNIT_F * VDD / top
+    output_step = top_step * ATTENUATION_F / (ATTENUATION_F + output)
+    virtual_step = output_step * UNIT_F / (4 * UNIT_F + PARASITIC_F)
+    return 2 * virtual_step, 2 * output_step
+
+
+def reference_code(vin):
+    """The ideal sub-ADC's code for a differential input."""
+    return max(-3, min(3, round(vin / 0.1)))
+
+
+@pytest.fixture(scope="module")
+def nominal(deck, tmp_path_factory):
+    return read_figures(run(deck, tmp_path_factory.mktemp("nominal")))
+
+
+# Nominal
+def test_nominal_run(nominal):
+    within = figure(nominal, "within_lsb", "nominal")
+    spread = figure(nominal, "spread_lsb", "nominal")
+    balance = figure(nominal, "charge_balance_lsb", "nominal")
+    print(f"residue: nominal, within_lsb {within:g}, spread_lsb {spread:.3f}, charge_balance_lsb {balance:.3f}")
+    assert within == 1, f"nominal: within_lsb {within:g} with a spread of {spread:.3f} LSB"
+
+    # Compare the charge balance with half the spread
+    # The output errors are the final Vx values divided by beta, so their largest distance from the midpoint is half
+    # the spread, on the output LSB that is the Vx LSB divided by the same beta.
+    assert abs(balance / (spread / 2) - 1) < LSB_TOLERANCE, \
+        f"nominal: charge_balance_lsb {balance:.3f} against half the spread, {spread / 2:.3f}"
+    assert balance < limit("residue_charge_balance"), f"nominal: charge_balance_lsb {balance:.3f} fails the row"
+
+    # Show that the Vx LSB, the wrong scale, fails the row
+    # Design review R14: the output deviation divided by the Vx LSB is larger by the ratio of the two LSBs.
+    lsb_v = figure(nominal, "lsb_v", "nominal")
+    lsb_out_v = figure(nominal, "lsb_out_v", "nominal")
+    wrong_scale = balance * lsb_out_v / lsb_v
+    print(f"  on the Vx LSB it would read {wrong_scale:.2f}")
+    assert wrong_scale > limit("residue_charge_balance"), "nominal: the Vx scale passes the row as well"
+
+
+def test_lsb_against_hand(nominal):
+    virtual, output = hand_lsb()
+    for name, hand in (("lsb_v", virtual), ("lsb_out_v", output)):
+        measured = figure(nominal, name, "nominal")
+        print(f"residue: {name} {measured * 1e3:.4f} mV against {hand * 1e3:.4f} mV by hand")
+        assert abs(measured / hand - 1) < LSB_TOLERANCE, f"nominal: {name} {measured:.4g} V against {hand:.4g} V"
+
+
+def test_conversion_against_hand(nominal):
+    # Check the first conversion's output at the read time against 4 Vin - k 0.4 V
+    vin = figure(nominal, "vin_v_1", "nominal")
+    hand = 4 * vin - reference_code(vin) * REFERENCE_V
+    measured = figure(nominal, "vout_v_1", "nominal")
+    lsb_out_v = figure(nominal, "lsb_out_v", "nominal")
+    print(f"residue: conversion 1, Vin {vin} V, k {reference_code(vin)}, VOUTP - VOUTN {measured:.5f} V against "
+          f"{hand:.5f} V by hand")
+    assert abs(measured - hand) < lsb_out_v, f"nominal: conversion 1 reads {measured:.5f} V against {hand:.5f} V"
+
+    # Check every conversion's reference code against the sub-ADC's thresholds
+    for number, vin in enumerate(conversions(nominal, "vin_v", "nominal"), start=1):
+        code = figure(nominal, f"reference_code_{number}", "nominal")
+        assert code == reference_code(vin), f"nominal: conversion {number} has k {code:g} for {vin} V"
+
+
+def test_conversions_cover_the_codes(nominal):
+    codes = set(conversions(nominal, "reference_code", "nominal"))
+    print(f"residue: reference codes {sorted(codes)}")
+    assert {-3, 0, 3} <= codes, "the six conversions do not take the codes -3, 0 and +3"
+
+
+# Residue error window
+@pytest.mark.parametrize("spread", [1.9, 2.1])
+@pytest.mark.parametrize("first", ["largest", "smallest"])
+def test_placed_spread(deck, nominal, tmp_path, spread, first):
+    # Place the first conversion's final Vx so that it holds the largest or the smallest value of the run
+    final = conversions(nominal, "vx_v", "nominal")
+    lsb_v = figure(nominal, "lsb_v", "nominal")
+    others = final[1:]
+    target = min(others) + spread * lsb_v if first == "largest" else max(others) - spread * lsb_v
+    figures = read_figures(run(deck, tmp_path, shift1=f"{target - final[0]:.6e}"))
+
+    # Check the placement, then the verdict
+    placed = figure(figures, "spread_lsb", "placed")
+    within = figure(figures, "within_lsb", "placed")
+    print(f"  spread_lsb {placed:.4f} against {spread} placed, {first} first, within_lsb {within:g}")
+    assert abs(placed - spread) < SHIFT_TOLERANCE, f"placed spread {placed:.4f} LSB against {spread}"
+    assert within == (1 if spread <= 2 else 0), f"spread {placed:.4f} LSB gives within_lsb {within:g}"
+
+
+# Charge balance window
+@pytest.mark.parametrize("distance", [0.9, 1.1])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_placed_output(deck, nominal, tmp_path, distance, place):
+    # Place one conversion's output error above the rest, so that it lies at the distance from the midpoint
+    errors = conversions(nominal, "output_error_v", "nominal")
+    lsb_out_v = figure(nominal, "lsb_out_v", "nominal")
+    index = 0 if place == "first" else 5
+    others = errors[:index] + errors[index + 1:]
+    target = min(others) + 2 * distance * lsb_out_v
+    assert target > max(others), "the nominal output errors spread too far for the placement"
+    figures = read_figures(run(deck, tmp_path, **{f"error{index + 1}": f"{target - errors[index]:.6e}"}))
+
+    # Check the placement, then the verdict against the locked row
+    balance = figure(figures, "charge_balance_lsb", "placed")
+    row = limit("residue_charge_balance")
+    print(f"  charge_balance_lsb {balance:.4f} against {distance} placed {place}, row at most {row}")
+    assert abs(balance - distance) < SHIFT_TOLERANCE, f"placed output {balance:.4f} LSB against {distance}"
+    assert (balance <= row) == (distance <= row), f"charge_balance_lsb {balance:.4f} against the row's {row}"
+
+
+# Input settling, design review S1
+def test_input_short_of_final(deck, tmp_path):
+    # Let each unit's input settle to 1 % of its step when PH1E opens
+    tau = PH1E_OPENS_S / math.log(100)
+    figures = read_figures(run(deck, tmp_path, tau_input=f"{tau:.6e}"))
+    within = figure(figures, "within_lsb", "short input")
+    balance = figure(figures, "charge_balance_lsb", "short input")
+    print(f"  within_lsb {within:g}, charge_balance_lsb {balance:.2f}")
+
+    # Check that the virtual ground misses it and the output does not
+    assert within == 1, "short input: the virtual ground's spread shows the short input after all"
+    assert balance > 5 * limit("residue_charge_balance"), f"short input: charge_balance_lsb {balance:.2f} only"
+
+
+# Feedback switch, design review R10
+@pytest.mark.parametrize("resistance", ["50", "12.4k"])
+def test_feedback_switch(deck, tmp_path, resistance):
+    figures = read_figures(run(deck, tmp_path, ron_feedback=resistance))
+    settling = figure(figures, "step_settling_lsb", f"ron_feedback {resistance}")
+    print(f"  step_settling_lsb {settling:.3f} against {STEP_SETTLING_LIMIT}")
+    assert (settling < STEP_SETTLING_LIMIT) == (resistance == "50"), \
+        f"ron_feedback {resistance}: step_settling_lsb {settling:.3f}"
+
+
+# Op-amp outputs, design review R12
+def test_clamped_outputs_stay(nominal):
+    excursion = figure(nominal, "opamp_excursion_v", "nominal")
+    print(f"residue: opamp_excursion_v {excursion * 1e6:.2f} uV with an ideal clamp")
+    assert excursion < 1e-3, f"nominal: opamp_excursion_v {excursion:.3g} V with an ideal clamp"
+
+
+def test_weak_clamp_shows(deck, tmp_path):
+    # Weaken the clamp and the hold of the op-amp's pole, so that the op-amp amplifies Vx into the clamp
+    text = stand_in().replace("on(v(CLAMP)) / ron", "on(v(CLAMP)) / 20k")
+    assert text.count("/ 20k") == 3, "the stand-in's clamp lines have changed"
+    figures = read_figures(run(deck, tmp_path, stand_in_text=text))
+    excursion = figure(figures, "opamp_excursion_v", "weak clamp")
+    print(f"  opamp_excursion_v {excursion * 1e3:.2f} mV with a 20 kOhm clamp")
+    assert excursion > 1e-3, f"weak clamp: opamp_excursion_v {excursion:.3g} V"
+
+
+# Voided runs
+def test_wrong_way_toggle_voids(deck, tmp_path):
+    print("residue: lsb_sign -1, whose bit-0 units step the wrong way, must give no figure")
+    with pytest.raises(BenchError, match="void") as caught:
+        run(deck, tmp_path, lsb_sign="-1")
+    print(f"  {caught.value}")
+    log = (tmp_path / "ngspice.log").read_text()
+    assert not re.search(r"(?im)^\s*(within_lsb|charge_balance_lsb|code_excursion_lsb)\s*=", log), \
+        "the voided run still printed a row's figure"
+
+
+@pytest.mark.parametrize("ratio, node", [(0.48, "lsb_design"), (2.05, "lsb_design"), (0.48, "lsb_out_design"),
+                                         (2.05, "lsb_out_design")])
+def test_toggle_outside_its_window_voids(deck, nominal, tmp_path, ratio, node):
+    # Set the design value so that the measured step lies just outside the window
+    name = "lsb_v" if node == "lsb_design" else "lsb_out_v"
+    measured = figure(nominal, name, "nominal")
+    design = measured / ratio
+    text, count = re.subn(rf"(?m)^\.csparam {node} = \S+", f".csparam {node} = {design:.6e}", deck)
+    assert count == 1, f"the deck has no .csparam {node} line"
+    print(f"residue: {name} {measured * 1e3:.4f} mV is {ratio} times a design value of {design * 1e3:.4f} mV")
+    with pytest.raises(BenchError, match="void"):
+        run(deck, tmp_path, deck_text=text)
+
+
+@pytest.mark.parametrize("node", ["lsb_design", "lsb_out_design"])
+def test_toggle_inside_its_window_runs(deck, nominal, tmp_path, node):
+    # Set the design value so that the measured step lies just inside the window's upper end
+    name = "lsb_v" if node == "lsb_design" else "lsb_out_v"
+    measured = figure(nominal, name, "nominal")
+    text = re.sub(rf"(?m)^\.csparam {node} = \S+", f".csparam {node} = {measured / 1.95:.6e}", deck)
+    figures = read_figures(run(deck, tmp_path, deck_text=text))
+    assert figure(figures, "within_lsb", "inside") == 1, "a toggle inside its window voids the run"
+
+
+def test_missing_port_fails(deck, tmp_path):
+    print("residue: a stand-in without the port COMPP must fail")
+    text = re.sub(r"(?m)^(\.subckt residue_amp .*?) COMPP ", r"\1 ", stand_in(), count=1)
+    text = re.sub(r"(?m)^(\+ D7 .*?) COMPP ", r"\1 ", text, count=1)
+    with pytest.raises(BenchError, match="missing COMPP") as caught:
+        run(deck, tmp_path, stand_in_text=text)
+    print(f"  {caught.value}")
+
+
+def test_garbled_figure_line_fails():
+    print("residue: a figure line that does not parse must fail")
+    with pytest.raises(BenchError, match="can't read figure line"):
+        read_figures("within_lsb = 1.000000e+00\nspread_lsb = 0.9x62\n")
+
+
+def test_missing_figure_fails():
+    print("residue: a missing figure must fail")
+    with pytest.raises(BenchError, match="printed no charge_balance_lsb"):
+        figure(read_figures("within_lsb = 1\n"), "charge_balance_lsb", "residue")
