@@ -39,7 +39,7 @@ Findings on the first plan
      - An ideal SA already spreads the final virtual-ground values over most of one LSB, so a one-LSB spread leaves no room, and a toggle that steps the wrong way passes everything.
      - blocks the residue rows
      - Judge each conversion about the midpoint of the run, so the window is a spread of two LSB, and fail a run whose LSB step has the wrong size or sign.
-     - Not built yet (residue bench and its stand-in tests).
+     - ``tests/test_residue_bench.py`` on the behavioural stand-in: final values placed for spreads of 1.9 and 2.1 LSB in both orders give within_lsb 1 and 0, and a toggle that steps the wrong way or lies outside 0.5 to 2 times its design value voids the run (``doc/residue_bench.rst``). The top cell that the bench will run on is not built yet.
    * - R6
      - An end dummy tied wholly to the rail shorts the shared diffusion of its neighbour to the rail.
      - costs time
@@ -77,7 +77,7 @@ Cases of the second reading
      - The residue rows read only the virtual ground. A sampled input that has not settled, a wrong reference or charge lost from the virtual ground still ends with the SA steps driving the virtual ground to the comparator's threshold, so the spread stays small while the residue at the output is wrong by many LSB.
      - risks the residue rows
      - In the runs without mismatch, the residue bench also compares the differential output at the read time with the charge-balance value from the extracted capacitors and the applied codes, less one common offset, and fails beyond one correction LSB.
-     - The locked row residue_charge_balance of the residue amplifier specification. The residue bench that measures it is not built yet, so the row is open in ``signoff/pending``.
+     - The locked row residue_charge_balance, measured by the residue bench. ``tests/test_residue_bench.py`` on the behavioural stand-in with each input 1 % short of its step when PH1E opens gives within_lsb 1 and charge_balance_lsb 14.35 (``doc/residue_bench.rst``). The top cell is not built yet, so the row is open in ``signoff/pending``.
 
 Findings on the revised plan
 ----------------------------
@@ -95,9 +95,24 @@ Findings on the revised plan
      - Each C-DAC step reaches the virtual ground through the PH2 feedback switch, and a plain gate of 12.4 kOhm at ss_cold leaves a time constant of 0.8 ns against a step window of 1.0 ns.
      - blocks the residue rows
      - The feedback switch is the constant-VGS cell ``boot_switch`` of at most 2 kOhm, the SA logic sets its delays, and the residue bench prints step_settling_lsb.
-     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 607 Ohm at worst (``doc/boot_switch.rst``). The SA logic and the residue bench are not built yet.
+     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 607 Ohm at worst (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). The top cell is not built yet.
+   * - R11
+     - Charge balance holds only for capacitance from Vx to nets that stand still between sampling and read. About 1 um of parallel wire to a moving net uses the row's margin, so the row passes in schematic runs and fails after extraction with no figure that names the cause.
+     - risks the residue rows
+     - Route Vx inside a shield on a static net with the same parasitics for every unit, keep moving nets away, and let a bench of the extracted netlist print the largest coupling from Vx to each class of moving net as project rows.
+     - The residue amplifier top cell, its Vx routing and its coupling bench, which are not built yet.
+   * - R12
+     - A plain-gate output clamp leaves the op-amp a gain of 11 to 20 from Vx at ss_cold, so its outputs move during the DA steps and couple back into Vx through the input pair.
+     - risks the residue rows
+     - Keep the clamp's gm R at most 0.1, or switch off the input pair's tail while PHOP is low, and let the residue bench print opamp_excursion_v.
+     - ``tests/test_residue_bench.py`` on the behavioural stand-in: opamp_excursion_v reads 6.2 uV with an ideal clamp and 168.5 mV with a clamp of 20 kOhm (``doc/residue_bench.rst``). The clamp itself comes with the top cell, which is not built yet.
    * - R13
      - The PHOP switch's pole was estimated with the wrong capacitance, and a plain gate large enough for it injects a charge that follows the residue.
      - risks the residue rows
      - The pole counts the op-amp's own output capacitance in series with the load, and the PHOP switch is the constant-VGS cell.
      - ``boot_switch`` meets injection_spread at every corner of the full form after extraction, 0.24 mV at worst into 0.3 pF, with its overlap compensation (``doc/boot_switch.rst``). The top cell, which places the switches, is not built yet.
+   * - R14
+     - charge_balance_lsb had no defined LSB. Divided by the LSB at Vx, the ideal probe's output error reads 1.75 and fails the row, and the planned cross-checks pass a scale error of 2 or 5.8.
+     - blocks the residue_charge_balance row
+     - The same LSB toggle measures the output step lsb_out_v, and charge_balance_lsb is divided by it.
+     - ``tests/test_residue_bench.py`` on the behavioural stand-in: the nominal run reads 0.481, half its spread as it must be, and 2.80 on the Vx LSB. Outputs placed 0.9 and 1.1 output LSB from the midpoint, first and last in the run, pass and fail the row (``doc/residue_bench.rst``).

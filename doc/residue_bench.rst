@@ -1,0 +1,244 @@
+residue: the residue bench and the SA logic
+===========================================
+
+The bench ``benches/residue.sch`` runs the residue amplifier through six conversions with the digital-amplifier correction, then toggles the least significant correction bit once, and prints the figures of the residue rows. It drives every port of ``residue_amp`` from ideal sources and takes its correction code from the SA logic ``benches/sa_logic.spice``. The top cell is not drawn yet, so the bench is proven here on a behavioural stand-in, ``tests/cases/residue/residue_amp.spice``. When the cell is drawn, signoff runs the same deck on it unchanged.
+
+How a run goes
+--------------
+
+Each conversion takes 50 ns, with the phases of the architecture's timing table. Each edge takes 50 ps from its time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - high in each 50 ns
+     - purpose
+   * - PH1E
+     - 0 to 16.5 ns
+     - virtual ground to VCMI
+   * - PH1
+     - 0 to 17 ns
+     - inputs sampled, outputs and C-DAC top nodes reset, code held at 128
+   * - PH2
+     - 17.5 to 49.5 ns
+     - feedback unit across the op-amp, sampling units on the references
+   * - PHOP
+     - 17.5 to 31 ns
+     - op-amp drives the MDAC output
+   * - CLAMP
+     - 0 to 17 ns and 31.5 to 50 ns
+     - op-amp outputs held at VCMO
+   * - CLKC
+     - 1.0 ns from 32.5, 34.5, ... 46.5 ns
+     - the eight comparator decisions
+
+The run holds six conversions. The ideal sub-ADC of the bench sets UP0, UP1 and UP2 above 0.05, 0.15 and 0.25 V of VINP - VINN, and DN0, DN1 and DN2 below the negative values, which gives the reference code k. VREFP - VREFN is 0.4 V, and both the input and the references have their common mode at VDD / 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conversion
+     - VINP - VINN (V)
+     - k
+     - residue 4 Vin - 0.4 k (V)
+   * - 1
+     - 0.39
+     - +3
+     - 0.36
+   * - 2
+     - -0.02
+     - 0
+     - -0.08
+   * - 3
+     - -0.395
+     - -3
+     - -0.38
+   * - 4
+     - 0.12
+     - +1
+     - 0.08
+   * - 5
+     - -0.21
+     - -2
+     - -0.04
+   * - 6
+     - 0.30
+     - +3
+     - 0
+
+After the sixth read, at 299 ns, the phases stop with PH2 and CLAMP high. TOGGLE rises at 301 ns and inverts D0, and the bench reads the step at 300.9 ns and 306 ns. Each output carries a 150 fF next-stage load.
+
+Figures
+-------
+
+The bench reads the virtual ground Vx = VXP - VXN and the op-amp outputs OAP and OAN on the cell's inner nets, so the top cell must carry these four net names. Every other figure comes from its ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - lsb_v
+     - step of Vx per code in the LSB toggle, signed so that a rising code gives a positive step
+   * - lsb_out_v
+     - step of VOUTP - VOUTN per code in the same toggle
+   * - spread_lsb
+     - the largest less the smallest final Vx of the six conversions at their read time (49 ns), divided by lsb_v
+   * - within_lsb
+     - 1 when spread_lsb is at most 2, so that each conversion lies within one LSB of the run's midpoint, else 0
+   * - charge_balance_lsb
+     - each conversion's output error, VOUTP - VOUTN at the read time less 4 Vin - k (VREFP - VREFN), taken about the midpoint of the largest and smallest error, largest distance divided by lsb_out_v
+   * - code_excursion_lsb
+     - the largest distance of a final code from 128
+   * - step_settling_lsb
+     - the largest distance of Vx at the rising edge of CLKC after each of the first seven steps from the value that the code of that moment settles to, in LSB
+   * - opamp_excursion_v
+     - the largest distance of OAP or OAN from VCMO while CLAMP holds them, through PH1 and from the first comparator clock to the end of each conversion
+
+A toggle that moves the code by other than one, or whose step at Vx or at the output lies outside 0.5 to 2 times its design value (0.2 mV and 1.25 mV), or steps the wrong way, voids the run. The bench then prints an error line and no figure.
+
+The value that a code settles to is the read value moved by the code difference times lsb_v. The C-DAC's weight errors therefore count in step_settling_lsb along with the settling.
+
+The clamp closes 0.5 ns after PHOP opens, and until then the op-amp outputs still hold the residue by design. opamp_excursion_v leaves out the 1.5 ns from PHOP's fall to the first comparator clock, which the timing gives to the clamp's transition.
+
+The bench also prints, for each conversion N, vin_v_N, reference_code_N, code_N, vx_v_N, vout_v_N and output_error_v_N.
+
+SA logic
+--------
+
+``benches/sa_logic.spice`` is an 8-bit successive-approximation register of XSPICE digital primitives, with adc_bridge at its inputs and dac_bridge at its outputs. The bench draws it through the symbol ``benches/sa_logic.sym``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - COMPP, COMPN
+     - in
+     - comparator decision. The bit under test is kept when COMPN alone is high, which says that the output is below its target.
+   * - CLKC
+     - in
+     - one decision at each falling edge, from D7 down to D0
+   * - PH1
+     - in
+     - holds the code at 128 while high
+   * - TOGGLE
+     - in
+     - inverts D0 while high
+   * - D7 to D0
+     - out
+     - correction code, 0 or VDD
+
+Every XSPICE primitive and bridge defaults to a delay of 1 ns, which would fill the DA step. The file sets each delay to what real logic takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - delay
+   * - adc_bridge
+     - 10 ps
+   * - inverter, and, or, xor gates
+     - 40 ps
+   * - flip-flop, clock to output
+     - 30 ps and 20 ps for its edge
+   * - dac_bridge edge
+     - 50 ps
+
+From the 50 % point of CLKC's fall to the 50 % point of a D line, this gives 130 ps by hand, and 135 ps in ``tests/test_sa_logic.py``. D0 takes 40 ps more for the toggle's gate. The same test runs the search on an ideal comparator for six targets and checks that every model sets its delays.
+
+Stand-in
+--------
+
+The stand-in ``tests/cases/residue/residue_amp.spice`` has the ports of ``residue_amp`` and the architecture's sizes. Each side has four MDAC units of 60.5 fF, each with its own input switch, 110 fF of op-amp, comparator and wiring capacitance on the virtual ground (a beta of 0.172), and a C-DAC of 256 units of 4.1 fF and a termination unit behind a 47.1 fF attenuation capacitor. Switches are smooth conductances of 10 Ohm. The op-amp has one pole, and its pole node and outputs are held at VCMO while CLAMP is high. The comparator samples Vx at each rising edge of CLKC against a trip point and holds its decision. It is a test input and never part of a signed-off cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - nominal
+     - meaning
+   * - gain, gbw
+     - 100, 290 MHz
+     - op-amp gain and gain-bandwidth product
+   * - ron_feedback
+     - 50 Ohm
+     - PH2 feedback switch
+   * - tau_input
+     - 0.5 ns
+     - time constant of each unit with its input switch
+   * - offset1 to offset6
+     - 0
+     - comparator trip point in each conversion
+   * - shift1 to shift6
+     - 0
+     - step of Vx placed after the last SA step of each conversion
+   * - error1 to error6
+     - 0
+     - error added to VOUTP - VOUTN at the ports in each conversion
+   * - lsb_sign
+     - 1
+     - -1 drives the bit-0 units the wrong way
+
+Results on the stand-in
+-----------------------
+
+All figures come from ``python3 -m pytest -q -s tests/test_residue_bench.py`` at commit de53549, at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+     - check
+   * - nominal
+     - within_lsb 1, spread_lsb 0.962, charge_balance_lsb 0.481
+     - charge_balance_lsb is half of spread_lsb within 5 %, because each output error is its final Vx divided by beta; on the Vx LSB it would read 2.80 and fail the row (design review R14)
+   * - nominal, LSB
+     - lsb_v 0.2215 mV, lsb_out_v 1.2885 mV
+     - 0.2206 mV and 1.2837 mV from the capacitor ratios by hand, within 5 %
+   * - nominal, conversion 1
+     - VOUTP - VOUTN 0.35981 V
+     - 4 x 0.39 - 3 x 0.4 = 0.36 V, within one output LSB
+   * - nominal, op-amp outputs
+     - opamp_excursion_v 6.2 uV
+     - a clamp and a pole hold of 20 kOhm give 168.5 mV
+   * - final Vx placed for a spread of 1.9 and 2.1 LSB, largest first and smallest first
+     - spread_lsb 1.9000 and 2.1000 in both orders, within_lsb 1 and 0
+     - placement within 0.01 LSB
+   * - one output placed 0.9 and 1.1 output LSB from the midpoint, first and last
+     - charge_balance_lsb 0.9000 and 1.1000 in both places
+     - passes and fails the row residue_charge_balance (at most 1)
+   * - input 1 % short of its step when PH1E opens (design review S1)
+     - within_lsb 1, charge_balance_lsb 14.35
+     - the virtual ground misses the error and the output shows it
+   * - feedback switch 50 Ohm and 12.4 kOhm (design review R10)
+     - step_settling_lsb 0.018 and 12.479
+     - under and over 0.25
+   * - bit-0 units driven the wrong way
+     - steps of -0.2215 mV and -1.2885 mV, run void
+     - no figure printed
+   * - design LSB set so that the measured step is 0.48 and 2.05 times it, at Vx and at the output
+     - run void in each of the four cases
+     - at 1.95 times the run passes
+   * - stand-in without COMPP, garbled figure line, missing figure
+     - each fails with a message that names it
+     -
+
+The nominal spread of 0.96 LSB is where the six residues happen to leave their final Vx in the last LSB, from -0.003 to -0.216 mV. A behavioural probe of the architecture with other conversions gave 0.60 LSB and a charge_balance_lsb of 0.30, which is also half its spread.
+
+.. figure:: pictures/residue_conversion.png
+
+   Vx in LSB and the correction code over the DA steps of the first conversion on the nominal stand-in. The first step moves Vx from -18 LSB to +46 LSB, and the search ends on code 146 with Vx in the last LSB below the trip point. Drawn by ``python3 doc/scripts/residue_conversion.py build/doc/residue doc/pictures/residue_conversion.png`` at commit de53549.
+
+Run time
+--------
+
+One run of the bench on the stand-in takes 2.1 s on one core (the nominal case of the test above), of which about 1.3 s is the evaluation of the stand-in's behavioural sources. The extracted top cell will set the bench's time in the specification, against a budget of 40 s a run.
+
+What is not run yet
+-------------------
+
+The top cell ``residue_amp`` is not drawn, so the bench has not run on transistors, and its rows residue_error, residue_error_corners and residue_charge_balance stay in ``signoff/pending``. signoff refuses a configuration whose bench names a cell that has no layout, so the bench enters ``signoff/residue_amp.design.toml`` together with the top cell.
