@@ -282,11 +282,11 @@ let charge_balance_lsb = vecmax(abs(output_error - error_midpoint)) / abs(lsb_ou
 let code_excursion_lsb = vecmax(abs(final_code - 128))
 
 * Op-amp outputs while PHOP is low
-* Read them while CLAMP holds them, from the first comparator clock to the end of each conversion and through
-* PH1. The clamp closes 0.5 ns after PHOP opens, and until then the outputs still hold the residue, so the first
-* 1.5 ns after PHOP opens are left out, as the timing leaves them to the clamp's own transition.
+* Read them in the last nanosecond of PH1, where each amplification must start from VCMO, and from the first
+* comparator clock to the end of PH2, over the DA steps. Earlier in PH1 the new input kicks the virtual ground,
+* and until 1 ns after the clamp closes the outputs still carry the residue, as the timing intends.
 let in_period = time - 50n * floor(time / 50n)
-let clamped = ((in_period lt 17n) + (in_period ge 32.5n)) * (time lt 299n)
+let clamped = ((in_period ge 16n) * (in_period lt 17n) + (in_period ge 32.5n) * (in_period lt 49.5n)) * (time lt 299n)
 let excursion = vecmax(abs(v(xdut.oap) - v(vcmo)) * clamped)
 let excursion_n = vecmax(abs(v(xdut.oan) - v(vcmo)) * clamped)
 let opamp_excursion_v = excursion

@@ -94,13 +94,13 @@ The bench reads the virtual ground Vx = VXP - VXN and the op-amp outputs OAP and
    * - step_settling_lsb
      - the largest distance of Vx at the rising edge of CLKC after each of the first seven steps from the value that the code of that moment settles to, in LSB
    * - opamp_excursion_v
-     - the largest distance of OAP or OAN from VCMO while CLAMP holds them, through PH1 and from the first comparator clock to the end of each conversion
+     - the largest distance of OAP or OAN from VCMO while CLAMP holds them, in the last nanosecond of PH1 and from the first comparator clock to the end of PH2
 
 A toggle that moves the code by other than one, or whose step at Vx or at the output lies outside 0.5 to 2 times its design value (0.2 mV and 1.25 mV), or steps the wrong way, voids the run. The bench then prints an error line and no figure.
 
 The value that a code settles to is the read value moved by the code difference times lsb_v. The C-DAC's weight errors therefore count in step_settling_lsb along with the settling.
 
-The clamp closes 0.5 ns after PHOP opens, and until then the op-amp outputs still hold the residue by design. opamp_excursion_v leaves out the 1.5 ns from PHOP's fall to the first comparator clock, which the timing gives to the clamp's transition.
+The clamp closes 0.5 ns after PHOP opens, and until then the op-amp outputs still hold the residue by design. opamp_excursion_v therefore leaves out the 1.5 ns from PHOP's fall to the first comparator clock, which the timing gives to the clamp's transition. It also leaves out PH1 before its last nanosecond, where each new input kicks the virtual ground and a clamp of finite strength lets the op-amp follow. The last nanosecond shows whether the next amplification starts from VCMO, and the DA steps show the movement of design review R12.
 
 The bench also prints, for each conversion N, vin_v_N, reference_code_N, code_N, vx_v_N, vout_v_N and output_error_v_N.
 
