@@ -30,10 +30,10 @@ C {lab_pin.sym} -100 -270 0 0 {name=l15 lab=0}
 C {vsource.sym} 0 -500 0 0 {name=Vsample value="pwl(0 1 6.5n 1 6.55n 0 8.95n 0 9n 1 10.5n 1 10.55n 0)"}
 C {lab_pin.sym} 0 -530 0 0 {name=l16 lab=SAMPLE}
 C {lab_pin.sym} 0 -470 0 0 {name=l17 lab=0}
-C {bsource.sym} -600 -200 0 0 {name=Bsrcp VAR=V FUNC="vcmi + v(DIFF) / 2" m=1}
+C {bsource.sym} -600 -200 0 0 {name=Bsrcp VAR=V FUNC="vcmi + (centre + v(DIFF)) / 2" m=1}
 C {lab_pin.sym} -600 -230 0 0 {name=l18 lab=SRCP}
 C {lab_pin.sym} -600 -170 0 0 {name=l19 lab=0}
-C {bsource.sym} -700 -200 0 0 {name=Bsrcn VAR=V FUNC="vcmi - v(DIFF) / 2" m=1}
+C {bsource.sym} -700 -200 0 0 {name=Bsrcn VAR=V FUNC="vcmi - (centre + v(DIFF)) / 2" m=1}
 C {lab_pin.sym} -700 -230 0 0 {name=l20 lab=SRCN}
 C {lab_pin.sym} -700 -170 0 0 {name=l21 lab=0}
 C {bsource.sym} -400 -100 0 0 {name=Bswp VAR=I FUNC="v(SRCP, INP) * v(SAMPLE)" m=1}
@@ -51,18 +51,15 @@ C {lab_pin.sym} -500 130 0 0 {name=l29 lab=VSS}
 C {code_shown.sym} 600 -900 0 0 {name=DRIVE only_toplevel=true value="
 * Input common mode at the virtual ground
 .param vcmi = 0.3
+
+* Centre of the differential inputs, which the control section moves onto the trip point by alterparam
+.param centre = 0
 "}
 C {code_shown.sym} 600 -800 0 0 {name=MEASURE only_toplevel=true value="
 .control
-* Transient of six decisions on a grid of 10 ps
-* Tighten reltol to 1e-4. The inputs float through the reads of the kickback, and at the default of 1e-3 their
-* difference wanders by about 15 uV on the drawn cell, where 1e-5 moves it by under 0.1 uV.
-option reltol=1e-4
-tran 10p 13n
-let half = v(vdd)[0] / 2
-let input_diff = v(inp) - v(inn)
-
 * Expected decisions, 1 for COMPP high and COMPN low
+* Create every vector of the search before the first analysis. It then lives in the const plot, and each
+* transient's plot reads and updates it.
 let expected = vector(6)
 let expected[0] = -1
 let expected[1] = 1
@@ -70,30 +67,95 @@ let expected[2] = -1
 let expected[3] = 1
 let expected[4] = 1
 let expected[5] = -1
-
-* Check every decision
-* Read both outputs 0.1 ns before the next rise of CLKC. Both outputs on one side of VDD / 2 count as a missing
-* decision.
-let wrong = 0
+let range = 16m
+let low = 0 - range
+let high = range
+let centre = 0
+let found = 0
+let attempt = 0
+let wrong_plus = 0
+let wrong_minus = 0
+let supply = 0
+let stop = 0
 let step = 0
-while step lt 6
-  let read_time = 2.9n + 2n * step
-  meas tran compp_level find v(compp) at=$&read_time
-  meas tran compn_level find v(compn) at=$&read_time
-  let decided = (compp_level gt half) * (compn_level lt half) - (compp_level lt half) * (compn_level gt half)
-  if decided ne expected[step]
-    echo comp_delay: the decision at CLKC rise $&step is wrong or missing
-    let wrong = wrong + 1
+let decided = 0
+
+* Trip-point search
+* A comparator with an offset reads 0.2 mV of one sign wrongly. Move the centre of the inputs by bisection
+* until all six decisions are right, so that the inputs lie 0.2 mV either side of the trip point.
+while attempt lt 10
+  alterparam centre = $&centre
+  reset
+
+  * Tighten reltol to 1e-4 after each reset, which drops the options set before it
+  * The inputs float through the reads of the kickback, and at the default of 1e-3 their difference wanders
+  * by about 15 uV on the drawn cell, where 1e-5 moves it by under 0.1 uV.
+  option reltol=1e-4
+  destroy all
+  tran 10p 13n
+  let stop = time[length(time) - 1]
+  if stop lt 12.999n
+    break
   end
-  let step = step + 1
+
+  * Count the wrong decisions of each sign
+  * Read both outputs 0.1 ns before the next rise of CLKC. Both outputs on one side of VDD / 2 count as a
+  * missing decision.
+  let supply = v(vdd)[0]
+  let wrong_plus = 0
+  let wrong_minus = 0
+  let step = 0
+  while step lt 6
+    let read_time = 2.9n + 2n * step
+    meas tran compp_level find v(compp) at=$&read_time
+    meas tran compn_level find v(compn) at=$&read_time
+    let decided = (compp_level gt supply / 2) * (compn_level lt supply / 2) - (compp_level lt supply / 2) * (compn_level gt supply / 2)
+    if decided ne expected[step]
+      if expected[step] gt 0
+        let wrong_plus = wrong_plus + 1
+      else
+        let wrong_minus = wrong_minus + 1
+      end
+    end
+    let step = step + 1
+  end
+  echo comp_delay: centre $&centre V gives $&wrong_plus wrong + and $&wrong_minus wrong - decisions
+  if wrong_plus + wrong_minus eq 0
+    let found = 1
+    break
+  end
+
+  * Halve the interval that holds the trip point
+  * Wrong decisions of both signs mean a comparator that does not resolve 0.2 mV at all, and end the search.
+  if wrong_plus gt 0 and wrong_minus gt 0
+    break
+  end
+  if wrong_plus gt 0
+    let low = centre
+  else
+    let high = centre
+  end
+  let centre = (low + high) / 2
+  let attempt = attempt + 1
 end
+let half = supply / 2
+let input_diff = v(inp) - v(inn)
 
 * Print the figures, or void the run
-* A wrong or missing decision leaves no edge to time and no flip of the SR latch around the kickback reads.
-* Print no figure then, and an error line that voids the run.
-if wrong gt 0
-  echo Error: comp_delay: $&wrong of the six decisions are wrong or missing and void the run
+* A run without a centre that gives six right decisions leaves no edge to time and no flip of the SR latch
+* around the kickback reads. Print no figure then, and an error line that voids the run.
+if stop lt 12.999n
+  echo Error: comp_delay: the transient stopped at $&stop s and voids the run
+  let found = 0
 else
+  if found eq 0
+    echo Error: comp_delay: no centre within plus or minus $&range V gave six right decisions, which voids the run
+  end
+end
+if found gt 0
+  let trip_point_v = centre
+  print trip_point_v
+
   * Decision at 3 ns, from - to +
   * Time both outputs and keep the later, when both hold the new decision.
   meas tran clock_pos when v(clkc)=$&half rise=1 from=2.9n
