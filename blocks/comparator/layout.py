@@ -31,9 +31,9 @@ LOGIC_P = {"C": "M16", "Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
 LOGIC_P_ROWS = ["CCCC", "QRRQ", "SUUS"]
 PAIR_DUMMIES = ["MD1", "MD2", "MD3", "MD4"]
 
-# Trunks from left to right, each pair side by side, so that its two stubs differ by one pitch only, and the
-# swinging pairs apart
-TRUNKS = ["CLKC", "CLKB", "TAIL", "COMPP", "COMPN", "XP", "XN", "VDD", "LP", "LN", "LT", "VSS", "DP", "DN", "INP",
+# Trunks from left to right, the first stage's and the latch's nodes nearest the groups, where their stubs are
+# shortest, each pair side by side, so that its two stubs differ by one pitch only, and a rail between the pairs
+TRUNKS = ["DP", "DN", "VSS", "LP", "LN", "VDD", "XP", "XN", "LT", "TAIL", "CLKB", "CLKC", "COMPP", "COMPN", "INP",
           "INN"]
 
 
@@ -46,8 +46,8 @@ def draw():
 
     # Input pair in common centroid, then the latch halves as interleaved pairs and the logic a device a row
     input_pair = pair(f"{CELL}_input_pair", devices, "M2", "M3", PAIR_DUMMIES)
-    latch_p = group(f"{CELL}_latch_p", devices, LATCH_P, LATCH_P_ROWS, [])
-    latch_p_pair = group(f"{CELL}_latch_p_pair", devices, LATCH_P_PAIR, LATCH_P_PAIR_ROWS, [])
+    latch_p = group(f"{CELL}_latch_p", devices, LATCH_P, LATCH_P_ROWS, [], apart=("LP", "LN"))
+    latch_p_pair = group(f"{CELL}_latch_p_pair", devices, LATCH_P_PAIR, LATCH_P_PAIR_ROWS, [], apart=("LP", "LN"))
     latch_n = group(f"{CELL}_latch_n", devices, LATCH_N, LATCH_N_ROWS, [])
     latch_n_pair = group(f"{CELL}_latch_n_pair", devices, LATCH_N_PAIR, LATCH_N_PAIR_ROWS, [])
     logic_n = group(f"{CELL}_logic_n", devices, LOGIC_N, LOGIC_N_ROWS, [])
