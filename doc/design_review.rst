@@ -59,7 +59,7 @@ Findings on the first plan
      - The noise budget leaves out the DA comparator, whose noise reaches the stage input divided by four times beta.
      - costs time
      - Give the stage noise as kT/C, comparator noise over 4 beta and the DA quantization together.
-     - Not built yet (comparator datasheet).
+     - The stage-noise line of ``doc/comparator.rst``: with the schematic comparator's 538 uV at tt the stage noise is about 818 uV rms, against the plan's 313 uV. The stretch row comparator_noise is missed, and the drawn comparator's noise is not measured yet.
 
 Cases of the second reading
 ---------------------------
@@ -78,6 +78,11 @@ Cases of the second reading
      - risks the residue rows
      - In the runs without mismatch, the residue bench also compares the differential output at the read time with the charge-balance value from the extracted capacitors and the applied codes, less one common offset, and fails beyond one correction LSB.
      - The locked row residue_charge_balance, measured by the residue bench. ``tests/test_residue_bench.py`` on the behavioural stand-in with each input 1 % short of its step when PH1E opens gives within_lsb 1 and charge_balance_lsb 14.35 (``doc/residue_bench.rst``). The top cell is not built yet, so the row is open in ``signoff/pending``.
+   * - S2
+     - A StrongARM comparator with a pMOS input pair never decides 0.2 mV within the clock-high time at ss_cold and 1.08 V, because only its nMOS cross-coupled pair regenerates and it has barely more gate voltage than threshold there.
+     - blocks the decision_time row
+     - A double-tail latch-type comparator with a pMOS input stage and an nMOS-tailed latch whose outputs start at VDD, a CLKC high time of 1.0 ns, and the project row decision_time of at most 0.9 ns at every corner.
+     - ``comp_delay`` on the schematic of ``comparator``: 0.40 to 0.80 ns at all ten corners, 0.681 ns at ss_cold (``doc/comparator.rst``). The drawn cell voids the bench at every corner of the short form, so the row is open in ``signoff/pending``.
 
 Findings on the revised plan
 ----------------------------

@@ -1,0 +1,228 @@
+comparator: DA comparator, draft
+================================
+
+``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a clocked pMOS input stage for the VCMI common mode of about 0.3 V, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
+
+The cell is a draft and is not signed off. Its schematic meets the rows comparator_offset, decision_time and kickback. The drawn cell does not, because its wiring slows the latch too much, and the three rows stay in ``signoff/pending``. The section on the drawn cell gives the figures.
+
+Circuit
+-------
+
+While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's drains DP and DN at VSS, so M12 and M13 hold the latch outputs LP and LN at VDD, and the SR latch keeps the last decision. When CLKC rises, M1 feeds the input pair, and DP and DN rise at rates set by the input. The drain that passes VDD - |VTP| first turns its hold device off and lets its latch output go, while the latch's nMOS tail M14 pulls both outputs down. The latch regenerates from that head start, the buffers M17 to M20 turn the falling output into a rising one, and the NOR latch M21 to M28 takes the decision. COMPP goes high when INP is above INN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - role
+     - W (um), L (um)
+   * - M1
+     - first-stage tail switch, on while CLKC is high
+     - 2, 0.13
+   * - M2, M3
+     - input pair, common centroid, 8 fingers of 2 um each
+     - 16, 0.3
+   * - MD1 to MD4
+     - input-pair end dummies
+     - 2, 0.3
+   * - M4, M5
+     - drain reset to VSS
+     - 1, 0.13
+   * - M6, M7 and M8, M9
+     - latch, pMOS and nMOS cross-coupled pairs
+     - 4 and 8, 0.26
+   * - M12, M13
+     - hold devices, LP and LN to VDD while the drains are low
+     - 16, 0.13
+   * - M14
+     - latch tail, on while CLKC is high
+     - 8, 0.13
+   * - M15, M16
+     - CLKC inverter for M1, M4 and M5
+     - 2 / 4, 0.13
+   * - M17 to M20
+     - buffers, so that LP and LN see the same load whatever the SR latch holds
+     - 1 / 2, 0.13
+   * - M21 to M28
+     - SR latch of two NOR gates
+     - 1 / 2, 0.13
+
+The hold devices must outlast the latch's pull until the drains have risen, or the latch decides on its own mismatch. Their width against M14 sets the balance between offset and speed (see Sizing).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - INP, INN
+     - in
+     - VXP and VXN of the virtual ground, at about 0.3 V
+   * - CLKC
+     - in
+     - decides while high, in reset while low
+   * - COMPP, COMPN
+     - out
+     - decision, held by the SR latch through the reset; COMPP high for INP above INN
+   * - VDD, VSS
+     - supply
+     - 1.08 V binding, 1.2 V nominal
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - method
+     - figures
+   * - comp_offset
+     - two bisections of 12 steps on the differential input at 0.3 V, by alterparam inside one run, one after a low decision and one after a high one
+     - offset_v (their mean), hysteresis_v, trip_up_v, trip_down_v
+   * - comp_delay
+     - a bisection that moves the centre of six 0.2 mV inputs of alternating sign until all six decisions are right, then the time from CLKC through VDD / 2 to both SR-latch outputs past VDD / 2, and the differential charge left on a floating 350 fF source after a decision and the return to reset
+     - decision_time_s (slower sign), kickback_v, trip_point_v, supply_current_a
+   * - comp_noise
+     - the first stage's gain at its peak, its drains' level and slope, and the .noise density of a replica input device at that bias, combined into the input-referred noise of the pair and of the drains' reset, as the bench's header derives
+     - noise_v, first_stage_gain
+
+The comp_delay bench reads two of its six decisions with the inputs floating on their 350 fF, as the virtual ground floats in the DA steps. A decision that the comparator's own kickback turns over within its window shows there as a wrong decision.
+
+Results on the schematic
+------------------------
+
+All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schematic`` and ``signoff sim signoff/residue_amp.toml comp_noise --schematic`` at commit bb15ee0, whose comparator schematic is the one described here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision_time (ns)
+     - kickback (uV)
+     - supply current (uA)
+     - noise_v (uV rms)
+     - first-stage gain
+   * - tt
+     - 0.620
+     - 0.14
+     - 350
+     - 538
+     - 2.22
+   * - ss_hot
+     - 0.796
+     - 0.03
+     - 326
+     - 613
+     - 2.27
+   * - ss_cold
+     - 0.681
+     - 0.33
+     - 316
+     - 488
+     - 2.14
+   * - ff_cold
+     - 0.489
+     - 0.05
+     - 358
+     - 458
+     - 2.33
+   * - ff_hot
+     - 0.593
+     - 0.22
+     - 375
+     - 567
+     - 2.56
+   * - sf
+     - 0.615
+     - 0.04
+     - 327
+     - 493
+     - 2.56
+   * - fs
+     - 0.621
+     - 0.07
+     - 371
+     - 597
+     - 1.86
+   * - tt_1v2
+     - 0.507
+     - 0.06
+     - 398
+     - 525
+     - 2.36
+   * - ss_hot_1v2
+     - 0.651
+     - 0.11
+     - 376
+     - 596
+     - 2.43
+   * - ff_cold_1v2
+     - 0.400
+     - 0.61
+     - 406
+     - 450
+     - 2.44
+
+The supply current is the average over one 2 ns step. The rows decision_time (at most 0.9 ns) and kickback (at most 0.05 mV) hold at every corner on the schematic. The stretch row comparator_noise (at most 160 uV) is missed by a factor of three to four.
+
+``signoff sim signoff/residue_amp_short.toml comp_offset --schematic --samples 40 --corner tt`` at commit bb15ee0 gives an offset sigma of 2.99 mV over the 40 samples, from -5.15 to +7.51 mV, against the row's 3 mV and the design target of 2 mV. The hysteresis lies between -70 and +63 uV in every sample.
+
+.. figure:: pictures/comparator_delay.png
+
+   Time from CLKC to COMPP against the input on the schematic, one decision from the opposite state with ideal inputs, at tt, ss_hot and ss_cold. The dashed line is the row's 0.9 ns. Drawn by ``python3 doc/scripts/comparator_delay.py build/doc/comparator_delay doc/pictures/comparator_delay.png`` at commit bb15ee0.
+
+The curve is flat. From 100 mV down to 0.2 mV the decision takes only 0.2 to 0.27 ns longer, so the time goes into the first stage's rise to the hold devices' threshold and into the buffers and the SR latch, not into regeneration. At 0.2 mV and tt the plot's single decision takes 0.643 ns against comp_delay's 0.620 ns, which differs in its edges and inputs.
+
+Stage noise
+-----------
+
+Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 beta and the DA quantization. With the 538 uV of the schematic at tt and a beta of 0.17, the comparator contributes 791 uV at the stage input, against 186 uV of kT/C and 90 uV of quantization, so the stage noise is about 818 uV rms, against the plan's 313 uV at the paper's 160 uV. The first stage's gain of about 2.2 at the moment the latch takes over leaves the noise of the latch large at the input, and the bench leaves that noise out, so the real figure is higher.
+
+The drawn cell
+--------------
+
+The layout stacks seven guarded groups and joins them by Metal5 trunks to one side. It is clean in DRC and LVS, and its area is 2,586 um2.
+
+.. figure:: pictures/comparator_layout.png
+
+   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit 8256749.
+
+The extraction adds more capacitance to the latch and first-stage nodes than their devices have. The coupling between the two latch outputs, which counts twice while they part, is the worst of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring capacitance (fF)
+     - of it to the other side of the pair (fF)
+   * - LP, LN
+     - 45.7, 48.0
+     - 21.4
+   * - DP, DN
+     - 29.2, 31.4
+     - 12.8
+   * - XP, XN
+     - 23.5, 20.4
+     - 7.5
+
+These are the sums of the capacitors in the netlist that ``signoff run`` extracts from the cell at commit 8256749. Extracted alone, the latch groups hold about 13 fF of the LP-LN coupling in their own tracks and columns, and the trunks and stubs the rest.
+
+The two sides also differ, by 2.3 fF on the latch outputs and 2.2 fF on the drains. On the extracted cell without mismatch, ``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt --samples 0`` at commit 8256749 finds the trip point near +5 mV and voids in its fifth step, where probes within about a millivolt of it leave both outputs undecided at the end of the clock-high time. That run took 16.9 s to its void, against a budget of 2 s a run. ``signoff sim signoff/residue_amp_short.toml comp_delay`` at the same commit voids at all five corners of the short form, because no centre within plus or minus 16 mV gives six right decisions, and comp_noise voids at every corner as well. The drawn cell therefore has no decision time, kickback or offset sigma to report.
+
+Sizing
+------
+
+Probes of the schematic while sizing showed one trade. Wider hold devices, a weaker latch tail or a narrower first-stage tail raise the first stage's gain before the latch takes over and lower the offset, and each slows the decision. A wider input pair lowers the pair's own offset, but its larger drain and gate-drain capacitance let the comparator's kickback on a floating source turn over a 0.2 mV decision at ss_hot and ss_cold. A second stage in the manner of a StrongARM, fed from DP and DN, lowered the offset and the current and took over 1 ns at ss_cold, because both outputs fall together before they part. None of these probes is a committed bench, and their figures are not quoted here.
+
+What is not done
+----------------
+
+- The rows comparator_offset, decision_time and kickback fail on the drawn cell and stay in ``signoff/pending``.
+- The layout needs the latch and first-stage nodes short and shielded from each other, in a floorplan of its own rather than a stack of groups.
+- The offset sigma on the schematic, 2.99 mV, meets the row but not the design target of 2 mV.
+- The stretch row comparator_noise is missed by a factor of three to four on the schematic.
+- The full form's comp_offset over its eight corners has not been run.

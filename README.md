@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The residue bench and the XSPICE SA logic that its rows need are proven on a behavioural stand-in of the block (`doc/residue_bench.rst`) until the top cell is drawn. The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The DA comparator `comparator` is drawn and meets its rows on the schematic, but not yet after extraction (`doc/comparator.rst`). The residue bench and the XSPICE SA logic that its rows need are proven on a behavioural stand-in of the block (`doc/residue_bench.rst`) until the top cell is drawn. The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
@@ -57,7 +57,7 @@ A capacitor array takes its unit size from the schematic, where each group is an
 
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc`, `make check-rings-cdac` on the drivers of `cdac_da` and `make check-rings-boot` on `boot_switch`.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc`, `make check-rings-cdac` on the drivers of `cdac_da` `make check-rings-boot` on `boot_switch` and `make check-rings-comparator` on `comparator`.
 
 ## Layout of the repository
 
