@@ -57,7 +57,7 @@ A capacitor array takes its unit size from the schematic, where each group is an
 
 ## Checks
 
-`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc`, `make check-rings-cdac` on the drivers of `cdac_da` `make check-rings-boot` on `boot_switch` and `make check-rings-comparator` on `comparator`.
+`python3 -m cleat.checks.guard_rings FILE.gds [CELL]` fails unless every MOS gate lies inside a closed, contacted and strapped ring of the tie that matches its body. `make check-rings` runs it on the gallery's MOS cells, `make check-rings-ota` on `ota_fc`, `make check-rings-cdac` on the drivers of `cdac_da`, `make check-rings-boot` on `boot_switch` and `make check-rings-comparator` on `comparator`.
 
 ## Layout of the repository
 
