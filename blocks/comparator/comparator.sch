@@ -8,7 +8,7 @@ T {Double-tail latch comparator with a pMOS input stage, an nMOS-tailed latch an
 T {Written by blocks/comparator/schematic.py; change the sizes there. Decides while CLKC is high and is in reset while CLKC is low. COMPP goes high when INP is above INN.} 0 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLKB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M2 l=0.3u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 520 170 0 1 {name=l49 lab=LN}
 C {lab_pin.sym} 480 200 0 0 {name=l50 lab=LP}
 C {lab_pin.sym} 520 230 0 1 {name=l51 lab=LT}
 C {lab_pin.sym} 520 200 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 200 0 0 {name=M12 l=0.13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 200 0 0 {name=M12 l=0.13u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 730 200 0 0 {name=l54 lab=DP}
 C {lab_pin.sym} 770 230 0 1 {name=l55 lab=LP}
 C {lab_pin.sym} 770 200 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=M13 l=0.13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=M13 l=0.13u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 980 200 0 0 {name=l58 lab=DN}
 C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=LN}

@@ -15,16 +15,17 @@ CELL = "comparator"
 PORTS = ["INP", "INN", "CLKC", "COMPP", "COMPN", "VDD", "VSS"]
 
 # Groups; each letter is one schematic device and D is the dummy letter. The two halves of every
-# differential pair share a row, mirrored about its middle, because a femtofarad more on DP than on DN moves
-# the offset by about 3 mV.
+# differential pair share a group, in rows of one device each, with the rows of each half above and below
+# those of the other. Every net's Metal2 track runs the whole length of its row, so two nets of a pair in one
+# row would couple along all of it, and a femtofarad more on DP than on DN moves the offset by about 3 mV.
 LATCH_P = {"T": "M1", "P": "M12", "N": "M13", "X": "M18", "Y": "M20"}
-LATCH_P_ROWS = ["PNNPPNNPPNNPPNNP", "NPPNNPPNNPPNNPPN", "XYYX", "TT"]
+LATCH_P_ROWS = ["P" * 10, "N" * 10, "N" * 10, "P" * 10, "XX", "YY", "TT"]
 LATCH_P_PAIR = {"A": "M6", "B": "M7"}
-LATCH_P_PAIR_ROWS = ["ABBAABBA"]
+LATCH_P_PAIR_ROWS = ["AA", "BB", "BB", "AA"]
 LATCH_N = {"T": "M14", "P": "M4", "N": "M5", "X": "M17", "Y": "M19"}
-LATCH_N_ROWS = ["PN", "XY", "T" * 8]
+LATCH_N_ROWS = ["PN", "X", "Y", "T" * 8]
 LATCH_N_PAIR = {"A": "M8", "B": "M9"}
-LATCH_N_PAIR_ROWS = ["ABBAABBA", "BAABBAAB"]
+LATCH_N_PAIR_ROWS = ["AAAA", "BBBB", "BBBB", "AAAA"]
 LOGIC_N = {"C": "M15", "Q": "M23", "R": "M24", "S": "M27", "U": "M28"}
 LOGIC_N_ROWS = ["CC", "QR", "SU"]
 LOGIC_P = {"C": "M16", "Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
