@@ -50,6 +50,8 @@ C {code_shown.sym} 600 -400 0 0 {name=MEASURE only_toplevel=true value="
 * step's plot reads and updates it.
 let range = 16m
 let steps = 12
+let band = 1m
+let wide = 0
 let low = 0 * vector(2) - range
 let high = 0 * vector(2) + range
 let probe = 0 * vector(2)
@@ -123,9 +125,15 @@ while step lt steps
   * Repeat a step with an undecided probe once
   * A probe within a few microvolts of the trip point can leave the latch unresolved at the end of the
   * high phase, and the SR latch then shows both outputs low. Move such a probe by a quarter of its
-  * interval and repeat the step. A second undecided probe voids the run.
+  * interval and repeat the step. A second undecided probe ends the search once both intervals are narrower
+  * than band, since the trip points then lie within them, and voids the run otherwise.
   if decision[1] eq 0 or decision[3] eq 0
     if retry gt 0
+      let wide = vecmax(high - low)
+      if wide lt band
+        echo comp_offset: step $&step leaves a probe undecided within intervals of $&wide V, which ends the search
+        break
+      end
       let void = 1
       break
     end

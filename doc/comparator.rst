@@ -8,7 +8,7 @@ The cell is a draft and is not signed off. Its schematic meets the rows comparat
 Circuit
 -------
 
-While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's drains DP and DN at VSS, so M12 and M13 hold the latch outputs LP and LN at VDD, and the SR latch keeps the last decision. When CLKC rises, M1 feeds the input pair, and DP and DN rise at rates set by the input. The drain that passes VDD - |VTP| first turns its hold device off and lets its latch output go, while the latch's nMOS tail M14 pulls both outputs down. The latch regenerates from that head start, the buffers M17 to M20 turn the falling output into a rising one, and the NOR latch M21 to M28 takes the decision. COMPP goes high when INP is above INN.
+While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's drains DP and DN at VSS and take the input pair's current, so M12 and M13 hold the latch outputs LP and LN at VDD, and the SR latch keeps the last decision. When CLKC rises, M4 and M5 let go, and DP and DN rise at rates set by the input. The drain that passes VDD - |VTP| first turns its hold device off and lets its latch output go, while the latch's nMOS tail M14 pulls both outputs down. The latch regenerates from that head start, the buffers M17 to M20 turn the falling output into a rising one, and the NOR latch M21 to M28 takes the decision. COMPP goes high when INP is above INN.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - role
      - W (um), L (um)
    * - M1
-     - first-stage tail switch, on while CLKC is high
+     - first-stage tail, always on
      - 2, 0.13
    * - M2, M3
      - input pair, common centroid, 8 fingers of 2 um each
@@ -33,12 +33,12 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - 4 and 8, 0.26
    * - M12, M13
      - hold devices, LP and LN to VDD while the drains are low
-     - 16, 0.13
+     - 20, 0.13
    * - M14
      - latch tail, on while CLKC is high
      - 8, 0.13
    * - M15, M16
-     - CLKC inverter for M1, M4 and M5
+     - CLKC inverter for M4 and M5
      - 2 / 4, 0.13
    * - M17 to M20
      - buffers, so that LP and LN see the same load whatever the SR latch holds
@@ -47,7 +47,7 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - SR latch of two NOR gates
      - 1 / 2, 0.13
 
-The hold devices must outlast the latch's pull until the drains have risen, or the latch decides on its own mismatch. Their width against M14 sets the balance between offset and speed (see Sizing).
+The tail stays on through the reset, and its current flows to VSS through M4 and M5 then. A tail switched by CLKC let the tail node sag through the pair in reset, and recharging it took 100 to 150 ps of every decision. The hold devices must outlast the latch's pull until the drains have risen, or the latch decides on its own mismatch. Their width against M14 sets the balance between offset and speed (see Sizing).
 
 Ports
 -----
@@ -95,7 +95,7 @@ The comp_delay bench reads two of its six decisions with the inputs floating on 
 Results on the schematic
 ------------------------
 
-All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schematic`` and ``signoff sim signoff/residue_amp.toml comp_noise --schematic`` at commit bb15ee0, whose comparator schematic is the one described here.
+All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schematic`` and ``signoff sim signoff/residue_amp.toml comp_noise --schematic`` at commit eea3df4.
 
 .. list-table::
    :header-rows: 1
@@ -107,80 +107,80 @@ All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schema
      - noise_v (uV rms)
      - first-stage gain
    * - tt
-     - 0.620
-     - 0.14
-     - 350
-     - 538
+     - 0.558
+     - 0.06
+     - 372
+     - 498
      - 2.22
    * - ss_hot
-     - 0.796
-     - 0.03
-     - 326
-     - 613
+     - 0.717
+     - 0.56
+     - 338
+     - 570
      - 2.27
    * - ss_cold
-     - 0.681
-     - 0.33
-     - 316
-     - 488
-     - 2.14
+     - 0.623
+     - 0.19
+     - 334
+     - 450
+     - 2.17
    * - ff_cold
-     - 0.489
-     - 0.05
-     - 358
-     - 458
-     - 2.33
+     - 0.432
+     - 0.03
+     - 397
+     - 426
+     - 2.32
    * - ff_hot
-     - 0.593
-     - 0.22
-     - 375
-     - 567
-     - 2.56
+     - 0.507
+     - 0.05
+     - 410
+     - 533
+     - 2.52
    * - sf
-     - 0.615
-     - 0.04
-     - 327
-     - 493
+     - 0.547
+     - 0.18
+     - 357
+     - 457
      - 2.56
    * - fs
-     - 0.621
-     - 0.07
-     - 371
-     - 597
-     - 1.86
+     - 0.562
+     - 0.16
+     - 387
+     - 549
+     - 1.89
    * - tt_1v2
-     - 0.507
-     - 0.06
-     - 398
-     - 525
-     - 2.36
+     - 0.449
+     - 0.03
+     - 441
+     - 489
+     - 2.32
    * - ss_hot_1v2
-     - 0.651
-     - 0.11
-     - 376
-     - 596
-     - 2.43
+     - 0.578
+     - 0.04
+     - 401
+     - 558
+     - 2.39
    * - ff_cold_1v2
-     - 0.400
-     - 0.61
-     - 406
-     - 450
-     - 2.44
+     - 0.348
+     - 0.08
+     - 476
+     - 421
+     - 2.39
 
-The supply current is the average over one 2 ns step. The rows decision_time (at most 0.9 ns) and kickback (at most 0.05 mV) hold at every corner on the schematic. The stretch row comparator_noise (at most 160 uV) is missed by a factor of three to four.
+The supply current is the average over one 2 ns step. The rows decision_time (at most 0.9 ns) and kickback (at most 0.05 mV) hold at every corner on the schematic. The stretch row comparator_noise (at most 160 uV) is missed by a factor of about three.
 
-``signoff sim signoff/residue_amp_short.toml comp_offset --schematic --samples 40 --corner tt`` at commit bb15ee0 gives an offset sigma of 2.99 mV over the 40 samples, from -5.15 to +7.51 mV, against the row's 3 mV and the design target of 2 mV. The hysteresis lies between -70 and +63 uV in every sample.
+``signoff sim signoff/residue_amp_short.toml comp_offset --schematic --samples 40 --corner tt`` at commit eea3df4 gives an offset sigma of 2.65 mV over the 40 samples, from -4.32 to +6.51 mV, against the row's 3 mV and the design target of 2 mV. The hysteresis lies between -47 and +70 uV in every sample.
 
 .. figure:: pictures/comparator_delay.png
 
-   Time from CLKC to COMPP against the input on the schematic, one decision from the opposite state with ideal inputs, at tt, ss_hot and ss_cold. The dashed line is the row's 0.9 ns. Drawn by ``python3 doc/scripts/comparator_delay.py build/doc/comparator_delay doc/pictures/comparator_delay.png`` at commit bb15ee0.
+   Time from CLKC to COMPP against the input on the schematic, one decision from the opposite state with ideal inputs, at tt, ss_hot and ss_cold. The dashed line is the row's 0.9 ns. Drawn by ``python3 doc/scripts/comparator_delay.py build/doc/comparator_delay doc/pictures/comparator_delay.png`` at commit eea3df4.
 
-The curve is flat. From 100 mV down to 0.2 mV the decision takes only 0.2 to 0.27 ns longer, so the time goes into the first stage's rise to the hold devices' threshold and into the buffers and the SR latch, not into regeneration. At 0.2 mV and tt the plot's single decision takes 0.643 ns against comp_delay's 0.620 ns, which differs in its edges and inputs.
+The curve is flat. From 100 mV down to 0.2 mV the decision takes only 0.22 to 0.29 ns longer, so the time goes into the first stage's rise to the hold devices' threshold and into the buffers and the SR latch, not into regeneration. At 0.2 mV and tt the plot's single decision takes 0.557 ns against comp_delay's 0.558 ns.
 
 Stage noise
 -----------
 
-Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 beta and the DA quantization. With the 538 uV of the schematic at tt and a beta of 0.17, the comparator contributes 791 uV at the stage input, against 186 uV of kT/C and 90 uV of quantization, so the stage noise is about 818 uV rms, against the plan's 313 uV at the paper's 160 uV. The first stage's gain of about 2.2 at the moment the latch takes over leaves the noise of the latch large at the input, and the bench leaves that noise out, so the real figure is higher.
+Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 beta and the DA quantization. With the 498 uV of the schematic at tt and a beta of 0.17, the comparator contributes 732 uV at the stage input, against 186 uV of kT/C and 90 uV of quantization, so the stage noise is about 761 uV rms, against the plan's 313 uV at the paper's 160 uV. The first stage's gain of about 2.2 at the moment the latch takes over leaves the noise of the latch large at the input, and the bench leaves that noise out, so the real figure is higher.
 
 The drawn cell
 --------------

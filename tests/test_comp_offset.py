@@ -35,8 +35,13 @@ PLANTED = {
 VOIDED = {
     "never_decides": "undecided",
     "slow": "undecided",
+    "band_outside": "undecided",
     "offset_outside": "outside the search range",
 }
+
+# Search band, as benches/comp_offset.sch sets it: a second undecided probe ends the search once both
+# intervals are narrower
+BAND_V = 1e-3
 
 # Longest make or ngspice run, in seconds
 TIMEOUT = 30
@@ -195,6 +200,22 @@ def test_metastable_probe_is_repeated(deck, tmp_path):
     repeats = re.findall(r"(?im)^comp_offset: step (\d+) repeats\b", output)
     print(f"  repeated steps: {', '.join(repeats) or 'none'}")
     assert repeats == ["3"], f"metastable: the bench repeated steps {repeats or 'none'}, not step 3 alone"
+
+
+def test_undecided_band_ends_the_search(deck, tmp_path):
+    print(f"{BENCH}: band_inside, undecided within 0.1 mV of +2.3 mV, must end its search inside the band")
+    output = simulate(deck, "band_inside", tmp_path)
+    assert re.search(r"(?im)^comp_offset: step \d+ leaves a probe undecided within intervals", output), \
+        "band_inside: the search did not end on the undecided probe"
+    figures = read_figures(output)
+
+    # Compare the offset with the planted one, within half the interval it ended in
+    offset = figure(figures, "offset_v", "band_inside")
+    resolution = figure(figures, "resolution_v", "band_inside")
+    print(f"  offset_v {millivolts(offset)}, resolution_v {millivolts(resolution)}")
+    assert resolution < BAND_V, f"band_inside: resolution_v {millivolts(resolution)} is not inside the band"
+    assert abs(offset - 2.3e-3) <= resolution / 2 + 1e-6, \
+        f"band_inside: offset_v {millivolts(offset)} lies outside its interval about 2.3 mV"
 
 
 # Voided runs
