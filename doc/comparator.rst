@@ -3,7 +3,7 @@ comparator: DA comparator, draft
 
 ``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a clocked pMOS input stage for the VCMI common mode of about 0.3 V, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The cell is a draft and is not signed off. Its schematic meets the rows comparator_offset, decision_time and kickback. The drawn cell does not, because its wiring slows the latch too much, and the three rows stay in ``signoff/pending``. The section on the drawn cell gives the figures.
+The cell is a draft and is not signed off. Its schematic meets the rows comparator_offset, decision_time and kickback at every corner. The drawn cell meets comparator_offset, but its wiring slows the latch so much that it resolves 0.2 mV within the clock-high time only at tt_1v2, and the rows decision_time and kickback stay in ``signoff/pending``. The section on the drawn cell gives the figures.
 
 Circuit
 -------
@@ -185,13 +185,13 @@ Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 be
 The drawn cell
 --------------
 
-The layout stacks seven guarded groups and joins them by Metal5 trunks to one side. It is clean in DRC and LVS, and its area is 2,586 um2.
+The layout stacks seven guarded groups and joins them by Metal5 trunks to one side. Each row of the latch and the first stage holds one device, and the rows of each half of a pair lie above and below those of the other, because every net's Metal2 track runs the whole length of its row. The cell is clean in DRC and LVS, and its area is 2,935 um2.
 
 .. figure:: pictures/comparator_layout.png
 
-   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit 8256749.
+   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit eea3df4.
 
-The extraction adds more capacitance to the latch and first-stage nodes than their devices have. The coupling between the two latch outputs, which counts twice while they part, is the worst of it.
+The extraction still adds about as much capacitance to the latch and first-stage nodes as their devices have.
 
 .. list-table::
    :header-rows: 1
@@ -200,18 +200,36 @@ The extraction adds more capacitance to the latch and first-stage nodes than the
      - wiring capacitance (fF)
      - of it to the other side of the pair (fF)
    * - LP, LN
-     - 45.7, 48.0
-     - 21.4
+     - 40.3, 36.3
+     - 9.2
    * - DP, DN
-     - 29.2, 31.4
-     - 12.8
+     - 27.2, 30.6
+     - 7.4
    * - XP, XN
-     - 23.5, 20.4
-     - 7.5
+     - 24.4, 19.4
+     - 6.7
 
-These are the sums of the capacitors in the netlist that ``signoff run`` extracts from the cell at commit 8256749. Extracted alone, the latch groups hold about 13 fF of the LP-LN coupling in their own tracks and columns, and the trunks and stubs the rest.
+These are the sums of the capacitors in the netlist that ``signoff run`` extracts from the cell at commit eea3df4. With both nets of a pair in one row, as at commit 8256749, the coupling between the latch outputs was 21.4 fF and between the drains 12.8 fF.
 
-The two sides also differ, by 2.3 fF on the latch outputs and 2.2 fF on the drains. On the extracted cell without mismatch, ``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt --samples 0`` at commit 8256749 finds the trip point near +5 mV and voids in its fifth step, where probes within about a millivolt of it leave both outputs undecided at the end of the clock-high time. That run took 16.9 s to its void, against a budget of 2 s a run. ``signoff sim signoff/residue_amp_short.toml comp_delay`` at the same commit voids at all five corners of the short form, because no centre within plus or minus 16 mV gives six right decisions, and comp_noise voids at every corner as well. The drawn cell therefore has no decision time, kickback or offset sigma to report.
+The two sides also differ, by 4.0 fF on the latch outputs and 3.4 fF on the drains, and the extracted cell without mismatch trips at +1.02 mV with 62.5 uV of hysteresis (``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt --samples 0`` at commit 2f69f3b, 37.0 s for the run against a budget of 2 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, extracted
+     - result
+     - run at commit 2f69f3b
+   * - offset sigma, 40 samples at tt
+     - 2.75 mV, from -5.55 to +8.96 mV, each trip point found within 62 to 375 uV; the row comparator_offset (at most 3 mV) is met
+     - ``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt``
+   * - decision time and kickback, tt_1v2
+     - 0.784 ns and 0.59 uV, trip point +1.44 mV
+     - ``signoff sim signoff/residue_amp_short.toml comp_delay``
+   * - decision time and kickback, tt, ss_hot, ss_cold and ff_hot
+     - void, because no centre within plus or minus 16 mV gives six right decisions within the clock-high time
+     - the same
+
+The offset search ends on an undecided probe once its intervals are narrower than 1 mV, and the extracted cell at tt leaves probes within about 0.1 mV of its trip point undecided at the end of the clock-high time. It therefore does not resolve one correction LSB within 0.9 ns at the 1.08 V corners, and the rows decision_time and kickback stay in ``signoff/pending``.
 
 Sizing
 ------
@@ -221,8 +239,7 @@ Probes of the schematic while sizing showed one trade. Wider hold devices, a wea
 What is not done
 ----------------
 
-- The rows comparator_offset, decision_time and kickback fail on the drawn cell and stay in ``signoff/pending``.
-- The layout needs the latch and first-stage nodes short and shielded from each other, in a floorplan of its own rather than a stack of groups.
-- The offset sigma on the schematic, 2.99 mV, meets the row but not the design target of 2 mV.
-- The stretch row comparator_noise is missed by a factor of three to four on the schematic.
-- The full form's comp_offset over its eight corners has not been run.
+- The rows decision_time and kickback fail on the drawn cell at tt, ss_hot, ss_cold and ff_hot and stay in ``signoff/pending``. The latch and first-stage nodes need about a third of their present wiring, in a floorplan of their own rather than a stack of groups, and the circuit a margin at ss_hot that the schematic's 0.72 ns does not leave.
+- The offset sigma, 2.75 mV extracted and 2.65 mV on the schematic, meets the row but not the design target of 2 mV.
+- The stretch row comparator_noise is missed by a factor of about three on the schematic and is not measured on the drawn cell, whose noise bench voids.
+- The full form's comp_offset over its eight corners has not been run, and one extracted offset run takes 37 s against its budget of 2 s.
