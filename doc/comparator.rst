@@ -1,9 +1,9 @@
 comparator: DA comparator, draft
 ================================
 
-``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a clocked pMOS input stage for the VCMI common mode of about 0.3 V, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
+``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The cell is a draft and is not signed off. Its schematic meets the rows comparator_offset, decision_time and kickback at every corner. The drawn cell meets comparator_offset, but its wiring slows the latch so much that it resolves 0.2 mV within the clock-high time only at tt_1v2, and the rows decision_time and kickback stay in ``signoff/pending``. The section on the drawn cell gives the figures.
+The cell is a draft and is not signed off. Its schematic meets the rows decision_time and kickback at every corner and comparator_offset at tt. The drawn cell meets comparator_offset, but its wiring slows the latch so much that it resolves 0.2 mV within the clock-high time only at tt_1v2, and the rows decision_time and kickback stay in ``signoff/pending``. The section on the drawn cell gives the figures.
 
 Circuit
 -------
@@ -229,6 +229,36 @@ The two sides also differ, by 4.0 fF on the latch outputs and 3.4 fF on the drai
      - void, because no centre within plus or minus 16 mV gives six right decisions within the clock-high time
      - the same
 
+Over the full form's corners, ``signoff sim signoff/residue_amp.toml comp_offset`` at commit 1035c0d gives these sigmas of 40 extracted samples each. The run took 17.5 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset sigma (mV)
+     - hysteresis (uV)
+   * - tt
+     - 2.75
+     - 0 to 141
+   * - ff_cold
+     - 2.79
+     - -14 to 23
+   * - ff_hot
+     - 2.73
+     - 0 to 188
+   * - sf
+     - 2.71
+     - 125 to 469
+   * - fs
+     - 2.99
+     - -77 to 188
+   * - tt_1v2
+     - 2.81
+     - -12 to 16
+   * - ss_hot, ss_cold
+     - void in every sample, undecided probes at intervals wider than 1 mV
+     -
+
 The offset search ends on an undecided probe once its intervals are narrower than 1 mV, and the extracted cell at tt leaves probes within about 0.1 mV of its trip point undecided at the end of the clock-high time. It therefore does not resolve one correction LSB within 0.9 ns at the 1.08 V corners, and the rows decision_time and kickback stay in ``signoff/pending``.
 
 Sizing
@@ -242,4 +272,4 @@ What is not done
 - The rows decision_time and kickback fail on the drawn cell at tt, ss_hot, ss_cold and ff_hot and stay in ``signoff/pending``. The latch and first-stage nodes need about a third of their present wiring, in a floorplan of their own rather than a stack of groups, and the circuit a margin at ss_hot that the schematic's 0.72 ns does not leave.
 - The offset sigma, 2.75 mV extracted and 2.65 mV on the schematic, meets the row but not the design target of 2 mV.
 - The stretch row comparator_noise is missed by a factor of about three on the schematic and is not measured on the drawn cell, whose noise bench voids.
-- The full form's comp_offset over its eight corners has not been run, and one extracted offset run takes 37 s against its budget of 2 s.
+- At ss_hot and ss_cold the extracted offset runs void, and one extracted offset run takes 37 s against its budget of 2 s.
