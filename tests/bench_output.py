@@ -67,3 +67,62 @@ def run_ngspice(folder, timeout, deck="deck.sp"):
         raise BenchError(f"ngspice reported {'; '.join(errors[:3])}; see {log}")
     print(f"  ngspice took {time.monotonic() - started:.2f} s")
     return done.stdout
+
+
+# Decks and stand-ins
+def tool(name):
+    """The path of a tool that the bench tests need. A missing one fails the test."""
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, and the bench tests need it"
+    return path
+
+
+def subcircuit_ports(text, cell, where):
+    """The ports of the .subckt CELL line of a netlist, continuation lines included, without its parameters."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError(f"{where} has no .subckt {cell}")
+    words = match[1].replace("\n+", " ").split()
+    return [word.upper() for word in words if "=" not in word and word.lower() != "params:"]
+
+
+def split_deck(text, cell, where):
+    """(body, subcircuit): a bench deck without its title line and its own CELL, and the text of that CELL."""
+    lines = text.splitlines()[1:]
+    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line)]
+    if len(starts) != 1:
+        raise BenchError(f"{where} carries {len(starts)} copies of .subckt {cell}, where the test drops exactly one")
+    start = starts[0]
+    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
+    if not ends:
+        raise BenchError(f"the .subckt {cell} of {where} has no .ends")
+    body = lines[:start] + lines[ends[0] + 1:]
+    return "\n".join(body) + "\n", "\n".join(lines[start:ends[0] + 1])
+
+
+def check_ports(ports, bench_ports, cell, where):
+    """Raise unless a stand-in's ports are the bench cell's, in order, naming what is missing and extra."""
+    if ports == bench_ports:
+        return
+    missing = [port for port in bench_ports if port not in ports]
+    extra = [port for port in ports if port not in bench_ports]
+    raise BenchError(f"{where}: {cell} has {len(ports)} ports ({' '.join(ports)}), the bench's {cell} has "
+                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
+                     f"extra {', '.join(extra) or 'none'}")
+
+
+def spice_number(text):
+    """A SPICE number such as 50a, 1.5f, 0.5n, 1k, 3meg or 1e-12."""
+    match = re.fullmatch(r"(-?[\d.]+(?:e[-+]?\d+)?)(meg|[afpnumk])?", text.lower())
+    if not match:
+        raise BenchError(f"can't read {text!r} as a number")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match[1]) * scale.get(match[2], 1)
+
+
+def stand_in_parameters(path):
+    """{name: value} of the + params: line of a stand-in."""
+    match = re.search(r"(?im)^\+\s*params:(.*)$", path.read_text())
+    if not match:
+        raise BenchError(f"{path.name} has no params line")
+    return {name: spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", match[1])}

@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -10,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import (BenchError, check_ports, figure, read_figures, run_ngspice, spice_number, split_deck,
+                          stand_in_parameters, subcircuit_ports, tool)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "boot_switch"
@@ -63,37 +63,6 @@ class Deck:
 
 
 # Decks
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH, and the bench tests need it"
-    return path
-
-
-def subcircuit_ports(text, where):
-    """The ports of the .subckt boot_switch line of a netlist, continuation lines included."""
-    match = re.search(r"(?im)^\.subckt\s+boot_switch\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{where} has no .subckt boot_switch")
-    words = match[1].replace("\n+", " ").split()
-    return [word.upper() for word in words if "=" not in word and word.lower() != "params:"]
-
-
-def split_deck(name, text):
-    """The deck without its title line and its own boot_switch, and that boot_switch."""
-    path = REPOSITORY / "build" / "bench" / f"{name}.spice"
-    lines = text.splitlines()[1:]
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+boot_switch\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{path} carries {len(starts)} copies of .subckt boot_switch, where the test drops exactly one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise BenchError(f"the .subckt boot_switch of {path} has no .ends")
-    cell = "\n".join(lines[start:ends[0] + 1])
-    body = lines[:start] + lines[ends[0] + 1:]
-    return "\n".join(body) + "\n", cell
-
-
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
@@ -106,25 +75,16 @@ def decks():
     # Drop each deck's own boot_switch
     found = {}
     for name, instances in BENCHES.items():
-        text = (REPOSITORY / "build" / "bench" / f"{name}.spice").read_text()
+        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        text = path.read_text()
         assert re.search(r"(?m)^\.control\b", text), f"{name}.spice has no control section"
-        body, cell = split_deck(name, text)
+        body, cell = split_deck(text, "boot_switch", path)
         for instance in instances:
             assert re.search(rf"(?im)^{instance}\s.*\sboot_switch\s*$", body), f"{name}.spice has no {instance} of boot_switch"
-        ports = subcircuit_ports(cell, f"{name}.spice")
+        ports = subcircuit_ports(cell, "boot_switch", f"{name}.spice")
         print(f"boot_switch: {name}.spice without its boot_switch, whose ports are {' '.join(ports)}")
         found[name] = Deck(name, body, ports, cell)
     return found
-
-
-def check_ports(ports, bench_ports, where):
-    if ports == bench_ports:
-        return
-    missing = [port for port in bench_ports if port not in ports]
-    extra = [port for port in ports if port not in bench_ports]
-    raise BenchError(f"{where}: boot_switch has {len(ports)} ports ({' '.join(ports)}), the bench's boot_switch has "
-                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
-                     f"extra {', '.join(extra) or 'none'}")
 
 
 def write_deck(folder, stand_in, deck):
@@ -141,28 +101,11 @@ def write_deck(folder, stand_in, deck):
 def run(deck, case, folder):
     """What a bench printed on the stand-in tests/cases/boot_switch/CASE.spice."""
     stand_in = CASES / f"{case}.spice"
-    check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), deck.ports, stand_in.name)
+    check_ports(subcircuit_ports(stand_in.read_text(), "boot_switch", stand_in.name), deck.ports, "boot_switch",
+                stand_in.name)
     write_deck(folder, stand_in, deck)
     print(f"{deck.name}: {case}", flush=True)
     return run_ngspice(folder, TIMEOUT)
-
-
-def spice_number(text):
-    """A SPICE number such as 1.5f, 100p, 1k or 1e-12."""
-    match = re.fullmatch(r"(-?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise BenchError(f"can't read {text!r} as a number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match[1]) * scale.get(match[2], 1)
-
-
-def stand_in_parameters(case):
-    """{name: value} of the + params: line of a stand-in."""
-    text = (CASES / f"{case}.spice").read_text()
-    match = re.search(r"(?im)^\+\s*params:(.*)$", text)
-    if not match:
-        raise BenchError(f"{case}.spice has no params line")
-    return {name: spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", match[1])}
 
 
 # Hand values
@@ -207,7 +150,8 @@ def test_resistance_reads_back(decks, tmp_path, case):
     print(f"boot_switch_dc: {case}, holding {planted}")
 
     # Check that the stand-in holds the resistance of the hand values
-    assert stand_in_parameters(case) == pytest.approx(planted), f"{case}.spice does not hold {planted}"
+    held = stand_in_parameters(CASES / f"{case}.spice")
+    assert held == pytest.approx(planted), f"{case}.spice does not hold {planted}"
     figures = read_figures(run(decks["boot_switch_dc"], case, tmp_path))
 
     # Compare every level with the hand value
@@ -250,7 +194,8 @@ def test_planted_charge(decks, tmp_path, case):
     print(f"boot_switch_tran: {case}, holding {planted}")
 
     # Check that the stand-in holds the planted charge and the switch of the hand values
-    assert stand_in_parameters(case) == pytest.approx(planted), f"{case}.spice does not hold {planted}"
+    held = stand_in_parameters(CASES / f"{case}.spice")
+    assert held == pytest.approx(planted), f"{case}.spice does not hold {planted}"
     figures = read_figures(run(decks["boot_switch_tran"], case, tmp_path))
 
     # Compare each step of B with the charge over 0.3 pF
@@ -300,7 +245,8 @@ def test_overstressed_gate_counts(decks, tmp_path):
 
 def test_switch_that_does_not_open_voids_the_run(decks, tmp_path):
     print("boot_switch_tran: leaky_switch, across which B follows A while off, must give no turn-on time")
-    assert stand_in_parameters("leaky_switch")["leakage"] == pytest.approx(1e-3), "leaky_switch.spice leaks no 1 mS"
+    held = stand_in_parameters(CASES / "leaky_switch.spice")
+    assert held["leakage"] == pytest.approx(1e-3), "leaky_switch.spice leaks no 1 mS"
     with pytest.raises(BenchError) as caught:
         run(decks["boot_switch_tran"], "leaky_switch", tmp_path)
     print(f"  {caught.value}")

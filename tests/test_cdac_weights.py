@@ -1,7 +1,6 @@
 # cdac_weights and cdac_codes bench cross-check
 
 import re
-import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, split_deck, subcircuit_ports, tool
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "cdac_weights"
@@ -52,16 +51,11 @@ VOIDED = {
 TIMEOUT = 30
 
 
-
-
 @dataclass(frozen=True)
 class Deck:
     name: str
     body: str
     ports: list
-
-
-
 
 
 def dnl_limit():
@@ -73,37 +67,6 @@ def dnl_limit():
 
 
 # Decks
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH, and the bench tests need it"
-    return path
-
-
-def subcircuit_ports(text, where):
-    """The ports of the .subckt cdac_da line of a netlist, continuation lines included."""
-    match = re.search(r"(?im)^\.subckt\s+cdac_da\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{where} has no .subckt cdac_da")
-    words = match[1].replace("\n+", " ").split()
-    return [word.upper() for word in words if "=" not in word and word.lower() != "params:"]
-
-
-def split_deck(name, text):
-    """The deck without its title line and its own cdac_da, and the ports of that cdac_da."""
-    path = REPOSITORY / "build" / "bench" / f"{name}.spice"
-    lines = text.splitlines()[1:]
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+cdac_da\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{path} carries {len(starts)} copies of .subckt cdac_da, where the test drops exactly one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise BenchError(f"the .subckt cdac_da of {path} has no .ends")
-    ports = subcircuit_ports("\n".join(lines[start:ends[0] + 1]), path.name)
-    body = lines[:start] + lines[ends[0] + 1:]
-    return "\n".join(body) + "\n", ports
-
-
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
@@ -116,21 +79,13 @@ def decks():
     # Drop each deck's own cdac_da
     found = {}
     for name in BENCHES:
-        body, ports = split_deck(name, (REPOSITORY / "build" / "bench" / f"{name}.spice").read_text())
+        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        body, cell = split_deck(path.read_text(), "cdac_da", path)
+        ports = subcircuit_ports(cell, "cdac_da", path.name)
         assert re.search(r"(?im)^xdut\s.*\scdac_da\s*$", body), f"{name}.spice has no xdut of cdac_da"
         print(f"cdac_weights: {name}.spice without its cdac_da, whose ports are {' '.join(ports)}")
         found[name] = Deck(name, body, ports)
     return found
-
-
-def check_ports(ports, bench_ports, where):
-    if ports == bench_ports:
-        return
-    missing = [port for port in bench_ports if port not in ports]
-    extra = [port for port in ports if port not in bench_ports]
-    raise BenchError(f"{where}: cdac_da has {len(ports)} ports ({' '.join(ports)}), the bench's cdac_da has "
-                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
-                     f"extra {', '.join(extra) or 'none'}")
 
 
 def write_deck(folder, stand_in, deck):
@@ -144,13 +99,10 @@ def write_deck(folder, stand_in, deck):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-
-
-
 def simulate(deck, case, folder):
     """The figures of a bench on the stand-in tests/cases/cdac_weights/CASE.spice."""
     stand_in = CASES / f"{case}.spice"
-    check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), deck.ports, stand_in.name)
+    check_ports(subcircuit_ports(stand_in.read_text(), "cdac_da", stand_in.name), deck.ports, "cdac_da", stand_in.name)
     write_deck(folder, stand_in, deck)
     return read_figures(run_ngspice(folder, TIMEOUT))
 
@@ -192,7 +144,8 @@ def ideal_output(decks, tmp_path_factory):
     print("cdac_weights: ideal, the ideal stand-in")
     folder = tmp_path_factory.mktemp("ideal")
     stand_in = CASES / "ideal.spice"
-    check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), decks["cdac_weights"].ports, stand_in.name)
+    ports = subcircuit_ports(stand_in.read_text(), "cdac_da", stand_in.name)
+    check_ports(ports, decks["cdac_weights"].ports, "cdac_da", stand_in.name)
     write_deck(folder, stand_in, decks["cdac_weights"])
     return run_ngspice(folder, TIMEOUT)
 

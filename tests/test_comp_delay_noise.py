@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -11,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import (BenchError, check_ports, figure, read_figures, run_ngspice, spice_number, split_deck,
+                          stand_in_parameters, subcircuit_ports, tool)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_delay"
@@ -66,37 +66,6 @@ def kit():
 
 
 # Decks
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH, and the bench tests need it"
-    return path
-
-
-def subcircuit_ports(text, where):
-    """The ports of the .subckt comparator line of a netlist, continuation lines included."""
-    match = re.search(r"(?im)^\.subckt\s+comparator\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{where} has no .subckt comparator")
-    words = match[1].replace("\n+", " ").split()
-    return [word.upper() for word in words if "=" not in word and word.lower() != "params:"]
-
-
-def split_deck(name, text):
-    """The deck without its title line and its own comparator, and that comparator."""
-    path = REPOSITORY / "build" / "bench" / f"{name}.spice"
-    lines = text.splitlines()[1:]
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+comparator\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{path} carries {len(starts)} copies of .subckt comparator, where the test drops exactly one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise BenchError(f"the .subckt comparator of {path} has no .ends")
-    cell = "\n".join(lines[start:ends[0] + 1])
-    body = lines[:start] + lines[ends[0] + 1:]
-    return "\n".join(body) + "\n", cell
-
-
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
@@ -109,24 +78,15 @@ def decks():
     # Drop each deck's own comparator
     found = {}
     for name in BENCHES:
-        text = (REPOSITORY / "build" / "bench" / f"{name}.spice").read_text()
+        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        text = path.read_text()
         assert re.search(r"(?m)^\.control\b", text), f"{name}.spice has no control section"
-        body, cell = split_deck(name, text)
+        body, cell = split_deck(text, "comparator", path)
         assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{name}.spice has no xdut of comparator"
-        ports = subcircuit_ports(cell, f"{name}.spice")
+        ports = subcircuit_ports(cell, "comparator", f"{name}.spice")
         print(f"comp_delay: {name}.spice without its comparator, whose ports are {' '.join(ports)}", flush=True)
         found[name] = Deck(name, body, ports, cell)
     return found
-
-
-def check_ports(ports, bench_ports, where):
-    if ports == bench_ports:
-        return
-    missing = [port for port in bench_ports if port not in ports]
-    extra = [port for port in ports if port not in bench_ports]
-    raise BenchError(f"{where}: comparator has {len(ports)} ports ({' '.join(ports)}), the bench's comparator has "
-                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
-                     f"extra {', '.join(extra) or 'none'}")
 
 
 def write_deck(folder, stand_in, deck):
@@ -151,28 +111,11 @@ def run(deck, case, folder):
     """What a bench printed on the stand-in tests/cases/comp_delay/CASE.spice."""
     stand_in = CASES / f"{case}.spice"
     assert stand_in.is_file(), f"{stand_in} is missing"
-    check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), deck.ports, stand_in.name)
+    check_ports(subcircuit_ports(stand_in.read_text(), "comparator", stand_in.name), deck.ports, "comparator",
+                stand_in.name)
     write_deck(folder, stand_in, deck)
     print(f"{deck.name}: {case}", flush=True)
     return run_ngspice(folder, TIMEOUT)
-
-
-def spice_number(text):
-    """A SPICE number such as 50a, 0.5n, 3e9 or 0.975."""
-    match = re.fullmatch(r"(-?[\d.]+(?:e[-+]?\d+)?)(meg|[afpnumk])?", text.lower())
-    if not match:
-        raise BenchError(f"can't read {text!r} as a number")
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match[1]) * scale.get(match[2], 1)
-
-
-def stand_in_parameters(case):
-    """{name: value} of the + params: line of a stand-in."""
-    text = (CASES / f"{case}.spice").read_text()
-    match = re.search(r"(?im)^\+\s*params:(.*)$", text)
-    if not match:
-        raise BenchError(f"{case}.spice has no params line")
-    return {name: spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", match[1])}
 
 
 def row_limit(path, name):
@@ -214,7 +157,8 @@ def test_planted_delay(decks, tmp_path, case):
     print(f"comp_delay: {case}, planted delay {planted * 1e9:.2f} ns against the row's {limit * 1e9:.2f} ns")
 
     # Check that the stand-in holds the planted delay
-    assert stand_in_parameters(case) == pytest.approx({"delay": planted}), f"{case}.spice does not hold {planted} s"
+    held = stand_in_parameters(CASES / f"{case}.spice")
+    assert held == pytest.approx({"delay": planted}), f"{case}.spice does not hold {planted} s"
     figures = read_figures(run(decks["comp_delay"], case, tmp_path))
 
     # Compare each sign and the slower one with the planted delay
@@ -233,8 +177,8 @@ def test_planted_delay(decks, tmp_path, case):
 @pytest.mark.parametrize("case, planted", [("offset_plus", 3e-3), ("offset_minus", -3e-3)])
 def test_planted_offset(decks, tmp_path, case, planted):
     # Check that the stand-in holds the planted offset
-    assert stand_in_parameters(case) == pytest.approx({"delay": 0.5e-9, "offset": planted}), \
-        f"{case}.spice does not hold {planted} V"
+    held = stand_in_parameters(CASES / f"{case}.spice")
+    assert held == pytest.approx({"delay": 0.5e-9, "offset": planted}), f"{case}.spice does not hold {planted} V"
     print(f"comp_delay: {case}, planted offset {planted * 1e3:+.1f} mV and delay 0.50 ns")
     figures = read_figures(run(decks["comp_delay"], case, tmp_path))
 
@@ -275,7 +219,8 @@ def test_planted_kickback(decks, tmp_path):
           f"{hand * 1e6:.2f} uV against the row's {limit * 1e6:.0f} uV")
 
     # Check that the stand-in holds the planted capacitor
-    assert stand_in_parameters("kickback") == pytest.approx(KICKBACK), f"kickback.spice does not hold {KICKBACK}"
+    held = stand_in_parameters(CASES / "kickback.spice")
+    assert held == pytest.approx(KICKBACK), f"kickback.spice does not hold {KICKBACK}"
     figures = read_figures(run(decks["comp_delay"], "kickback", tmp_path))
 
     # Compare each sign and the magnitude with the hand step
@@ -321,7 +266,7 @@ def noise_output(decks, tmp_path_factory):
 
 def test_first_stage_reads_back(noise_output):
     print(f"comp_noise: first_stage, planted {FIRST_STAGE}")
-    assert stand_in_parameters("first_stage") == pytest.approx(FIRST_STAGE), \
+    assert stand_in_parameters(CASES / "first_stage.spice") == pytest.approx(FIRST_STAGE), \
         f"first_stage.spice does not hold {FIRST_STAGE}"
     figures = read_figures(noise_output)
 

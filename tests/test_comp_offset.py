@@ -1,14 +1,13 @@
 # comp_offset bench on stand-ins
 
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, split_deck, subcircuit_ports, tool
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_offset"
@@ -57,37 +56,6 @@ class Deck:
 
 
 # Decks
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH, and the bench tests need it"
-    return path
-
-
-def subcircuit_ports(text, where):
-    """The ports of the .subckt comparator line of a netlist, continuation lines included."""
-    match = re.search(r"(?im)^\.subckt\s+comparator\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{where} has no .subckt comparator")
-    words = match[1].replace("\n+", " ").split()
-    return [word.upper() for word in words if "=" not in word and word.lower() != "params:"]
-
-
-def split_deck(text):
-    """The deck without its title line and its own comparator, and the ports of that comparator."""
-    path = REPOSITORY / "build" / "bench" / f"{BENCH}.spice"
-    lines = text.splitlines()[1:]
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+comparator\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{path} carries {len(starts)} copies of .subckt comparator, where the test drops exactly one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise BenchError(f"the .subckt comparator of {path} has no .ends")
-    ports = subcircuit_ports("\n".join(lines[start:ends[0] + 1]), path.name)
-    body = lines[:start] + lines[ends[0] + 1:]
-    return "\n".join(body) + "\n", ports
-
-
 @pytest.fixture(scope="module")
 def deck():
     # Rebuild the deck when its schematic is newer
@@ -98,21 +66,13 @@ def deck():
     assert done.returncode == 0, f"make {target} failed:\n{done.stdout}{done.stderr}"
 
     # Drop the deck's own comparator
-    body, ports = split_deck((REPOSITORY / target).read_text())
+    path = REPOSITORY / target
+    body, cell = split_deck(path.read_text(), "comparator", path)
+    ports = subcircuit_ports(cell, "comparator", f"{BENCH}.spice")
     assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{BENCH}.spice has no xdut of comparator"
     assert re.search(r"(?im)^\s*alterparam\s", body), f"{BENCH}.spice moves no input by alterparam"
     print(f"{BENCH}: {BENCH}.spice without its comparator, whose ports are {' '.join(ports)}")
     return Deck(body, ports)
-
-
-def check_ports(ports, bench_ports, where):
-    if ports == bench_ports:
-        return
-    missing = [port for port in bench_ports if port not in ports]
-    extra = [port for port in ports if port not in bench_ports]
-    raise BenchError(f"{where}: comparator has {len(ports)} ports ({' '.join(ports)}), the bench's comparator has "
-                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
-                     f"extra {', '.join(extra) or 'none'}")
 
 
 def write_deck(folder, stand_in, deck):
@@ -129,7 +89,8 @@ def write_deck(folder, stand_in, deck):
 def simulate(deck, case, folder):
     """What ngspice printed for the bench on the stand-in tests/cases/comp_offset/CASE.spice."""
     stand_in = CASES / f"{case}.spice"
-    check_ports(subcircuit_ports(stand_in.read_text(), stand_in.name), deck.ports, stand_in.name)
+    check_ports(subcircuit_ports(stand_in.read_text(), "comparator", stand_in.name), deck.ports, "comparator",
+                stand_in.name)
     write_deck(folder, stand_in, deck)
     return run_ngspice(folder, TIMEOUT)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, split_deck
 from cleat.netlist import logical_lines, parse_number
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -30,16 +30,11 @@ GAIN_FREQUENCY = 1e3
 TIMEOUT = 30
 
 
-
-
 @dataclass(frozen=True)
 class Bench:
     body: str
     ports: list
     reference_current: float
-
-
-
 
 
 # Decks
@@ -59,21 +54,6 @@ def subcircuit_header(text, where):
     raise BenchError(f"{where} has no .subckt ota_fc")
 
 
-def split_deck(text):
-    """(body, ports): the deck without its title line and its own ota_fc, and the ports of that ota_fc."""
-    lines = text.splitlines()[1:]
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+ota_fc\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{DECK} carries {len(starts)} copies of .subckt ota_fc, where the test drops exactly one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise BenchError(f"the .subckt ota_fc of {DECK} has no .ends")
-    ports, _ = subcircuit_header("\n".join(lines[start:ends[0] + 1]), DECK.name)
-    body = lines[:start] + lines[ends[0] + 1:]
-    return "\n".join(body) + "\n", ports
-
-
 def reference_current(body):
     """The current of the bench's Iref, which flows from VDD into the op-amp's IREF pin."""
     match = re.search(r"(?im)^Iref\s+VDD\s+IREF\s+(?:dc\s+)?(\S+)", body)
@@ -91,20 +71,11 @@ def bench():
     assert done.returncode == 0, f"make benches failed:\n{done.stdout}{done.stderr}"
 
     # Drop the deck's own ota_fc
-    body, ports = split_deck(DECK.read_text())
+    body, cell = split_deck(DECK.read_text(), "ota_fc", DECK)
+    ports, _ = subcircuit_header(cell, DECK.name)
     assert re.search(r"(?im)^xdut\s.*\sota_fc\s*$", body), f"{DECK} has no xdut of ota_fc"
     print(f"ota_ac: {DECK.name} without its ota_fc, whose ports are {' '.join(ports)}")
     return Bench(body, ports, reference_current(body))
-
-
-def check_ports(ports, bench_ports, where):
-    if ports == bench_ports:
-        return
-    missing = [port for port in bench_ports if port not in ports]
-    extra = [port for port in ports if port not in bench_ports]
-    raise BenchError(f"{where}: ota_fc has {len(ports)} ports ({' '.join(ports)}), the bench's ota_fc has "
-                     f"{len(bench_ports)} ({' '.join(bench_ports)}); missing {', '.join(missing) or 'none'}, "
-                     f"extra {', '.join(extra) or 'none'}")
 
 
 def write_deck(folder, stand_in, bench):
@@ -119,9 +90,6 @@ def write_deck(folder, stand_in, bench):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-
-
-
 def stand_in_values(case):
     """{parameter: value} of the stand-in tests/cases/ota_ac/CASE.spice, from its .subckt line."""
     return subcircuit_header((CASES / f"{case}.spice").read_text(), f"{case}.spice")[1]
@@ -131,7 +99,7 @@ def simulate(bench, case, folder):
     """(figures, stand-in parameters) of the bench on the stand-in tests/cases/ota_ac/CASE.spice."""
     stand_in = CASES / f"{case}.spice"
     ports, parameters = subcircuit_header(stand_in.read_text(), stand_in.name)
-    check_ports(ports, bench.ports, stand_in.name)
+    check_ports(ports, bench.ports, "ota_fc", stand_in.name)
     write_deck(folder, stand_in, bench)
     return read_figures(run_ngspice(folder, TIMEOUT)), parameters
 

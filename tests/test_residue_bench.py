@@ -2,14 +2,13 @@
 
 import math
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, figure, read_figures, run_ngspice
+from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, subcircuit_ports, tool
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 STAND_IN = REPOSITORY / "tests" / "cases" / "residue" / "residue_amp.spice"
@@ -43,12 +42,6 @@ TIMEOUT = 60
 
 
 # Deck
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH, and the residue bench tests need it"
-    return path
-
-
 def instance_ports(text):
     """The nets of the deck's xdut line, continuation lines included, without the cell's name."""
     match = re.search(r"(?im)^xdut\s+(.*(?:\n\+.*)*)", text)
@@ -58,17 +51,6 @@ def instance_ports(text):
     if words[-1].lower() != "residue_amp":
         raise BenchError(f"the residue deck's xdut is a {words[-1]}, not a residue_amp")
     return [word.upper() for word in words[:-1]]
-
-
-def subcircuit_ports(text, where):
-    """The ports of the .subckt residue_amp line of a stand-in, before its params."""
-    match = re.search(r"(?im)^\.subckt\s+residue_amp\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{where} has no .subckt residue_amp")
-    words = match[1].replace("\n+", " ").split()
-    if "params:" in [word.lower() for word in words]:
-        words = words[:[word.lower() for word in words].index("params:")]
-    return [word.upper() for word in words]
 
 
 @pytest.fixture(scope="module")
@@ -114,14 +96,8 @@ def write_deck(folder, stand_in_text, deck_text):
 def run(deck, folder, stand_in_text=None, deck_text=None, **settings):
     """What the bench printed on the stand-in with some parameters set."""
     text = stand_in_text if stand_in_text is not None else stand_in(**settings)
-    ports = subcircuit_ports(text, "the stand-in")
-    wanted = instance_ports(deck)
-    if ports != wanted:
-        missing = [port for port in wanted if port not in ports]
-        extra = [port for port in ports if port not in wanted]
-        raise BenchError(f"the stand-in's residue_amp has ports {' '.join(ports)}, the bench's has "
-                         f"{' '.join(wanted)}; missing {', '.join(missing) or 'none'}, extra "
-                         f"{', '.join(extra) or 'none'}")
+    check_ports(subcircuit_ports(text, "residue_amp", "the stand-in"), instance_ports(deck), "residue_amp",
+                "the stand-in")
     write_deck(folder, text, deck_text if deck_text is not None else deck)
     shown = ", ".join(f"{name}={value}" for name, value in settings.items()) or "nominal"
     print(f"residue: stand-in, {shown}", flush=True)
