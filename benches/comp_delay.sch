@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {comp_delay: decision time, kickback and supply current of the comparator} -400 -700 0 0 0.5 0.5 {}
-T {CLKC rises through VDD / 2 at 1, 3, 5, 7, 9 and 11 ns and stays high for 1.0 ns. INP - INN is -0.2, +0.2, -0.2, +0.2, +0.2 and -0.2 mV in turn, at VCMI.} -400 -640 0 0 0.3 0.3 {}
+T {CLKC rises through VDD / 2 at 1, 3, 5, 7, 9 and 11 ns and stays high for 1.0 ns. INP - INN is -0.2, +0.2, -0.2, +0.2, +0.2 and -0.2 mV in turn about the trip point, at VCMI.} -400 -640 0 0 0.3 0.3 {}
 T {Each input has 350 fF to VSS and a 1 Ohm switch to its source. The switches are open from 6.55 to 8.95 ns and after 10.55 ns, so that the inputs float through the decisions at 7 and 11 ns.} -400 -610 0 0 0.3 0.3 {}
 C {blocks/comparator/comparator.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=INP}
@@ -24,16 +24,16 @@ C {lab_pin.sym} -300 -270 0 0 {name=l11 lab=0}
 C {vsource.sym} -200 -300 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.975n 50p 50p 0.95n 2n)"}
 C {lab_pin.sym} -200 -330 0 0 {name=l12 lab=CLKC}
 C {lab_pin.sym} -200 -270 0 0 {name=l13 lab=0}
-C {vsource.sym} -100 -300 0 0 {name=Vdiff value="pwl(0 -0.2m 2.2n -0.2m 2.25n 0.2m 4.2n 0.2m 4.25n -0.2m 6.2n -0.2m 6.25n 0.2m 10.2n 0.2m 10.25n -0.2m)"}
-C {lab_pin.sym} -100 -330 0 0 {name=l14 lab=DIFF}
+C {vsource.sym} -100 -300 0 0 {name=Vsign value="pwl(0 -1 2.2n -1 2.25n 1 4.2n 1 4.25n -1 6.2n -1 6.25n 1 10.2n 1 10.25n -1)"}
+C {lab_pin.sym} -100 -330 0 0 {name=l14 lab=SIGN}
 C {lab_pin.sym} -100 -270 0 0 {name=l15 lab=0}
 C {vsource.sym} 0 -500 0 0 {name=Vsample value="pwl(0 1 6.5n 1 6.55n 0 8.95n 0 9n 1 10.5n 1 10.55n 0)"}
 C {lab_pin.sym} 0 -530 0 0 {name=l16 lab=SAMPLE}
 C {lab_pin.sym} 0 -470 0 0 {name=l17 lab=0}
-C {bsource.sym} -600 -200 0 0 {name=Bsrcp VAR=V FUNC="vcmi + (centre + v(DIFF)) / 2" m=1}
+C {bsource.sym} -600 -200 0 0 {name=Bsrcp VAR=V FUNC="vcmi + (centre + amplitude * v(SIGN)) / 2" m=1}
 C {lab_pin.sym} -600 -230 0 0 {name=l18 lab=SRCP}
 C {lab_pin.sym} -600 -170 0 0 {name=l19 lab=0}
-C {bsource.sym} -700 -200 0 0 {name=Bsrcn VAR=V FUNC="vcmi - (centre + v(DIFF)) / 2" m=1}
+C {bsource.sym} -700 -200 0 0 {name=Bsrcn VAR=V FUNC="vcmi - (centre + amplitude * v(SIGN)) / 2" m=1}
 C {lab_pin.sym} -700 -230 0 0 {name=l20 lab=SRCN}
 C {lab_pin.sym} -700 -170 0 0 {name=l21 lab=0}
 C {bsource.sym} -400 -100 0 0 {name=Bswp VAR=I FUNC="v(SRCP, INP) * v(SAMPLE)" m=1}
@@ -52,8 +52,9 @@ C {code_shown.sym} 600 -900 0 0 {name=DRIVE only_toplevel=true value="
 * Input common mode at the virtual ground
 .param vcmi = 0.3
 
-* Centre of the differential inputs, which the control section moves onto the trip point by alterparam
+* Centre and amplitude of the differential inputs, which the control section sets by alterparam
 .param centre = 0
+.param amplitude = 0.2m
 "}
 C {code_shown.sym} 600 -800 0 0 {name=MEASURE only_toplevel=true value="
 .control
@@ -71,7 +72,11 @@ let range = 16m
 let low = 0 - range
 let high = range
 let centre = 0
+let amplitude = 0.2m
+let phase = 1
+let refinements = 0
 let found = 0
+let timed = 0
 let attempt = 0
 let wrong_plus = 0
 let wrong_minus = 0
@@ -80,11 +85,15 @@ let stop = 0
 let step = 0
 let decided = 0
 
-* Trip-point search
-* A comparator with an offset reads 0.2 mV of one sign wrongly. Move the centre of the inputs by bisection
-* until all six decisions are right, so that the inputs lie 0.2 mV either side of the trip point.
-while attempt lt 10
+* Trip-point search in three phases
+* 1. A comparator with an offset reads 0.2 mV of one sign wrongly. Move the centre of the inputs by bisection
+*    until all six decisions are right, which puts the trip point within 0.2 mV of the centre.
+* 2. Narrow that window with decisions of 0.02 mV, for at most five steps, so that the 0.2 mV of the slower
+*    sign is not read from a centre that leaves it almost no overdrive.
+* 3. Time the decisions of 0.2 mV about the refined centre.
+while attempt lt 16
   alterparam centre = $&centre
+  alterparam amplitude = $&amplitude
   reset
 
   * Tighten reltol to 1e-4 after each reset, which drops the options set before it
@@ -119,23 +128,70 @@ while attempt lt 10
     end
     let step = step + 1
   end
-  echo comp_delay: centre $&centre V gives $&wrong_plus wrong + and $&wrong_minus wrong - decisions
-  if wrong_plus + wrong_minus eq 0
-    let found = 1
+  echo comp_delay: phase $&phase centre $&centre V amplitude $&amplitude V gives $&wrong_plus wrong + and $&wrong_minus wrong - decisions
+
+  * Phase 3: the timed run, which must decide all six right
+  if phase eq 3
+    if wrong_plus + wrong_minus eq 0
+      let timed = 1
+    end
     break
   end
 
-  * Halve the interval that holds the trip point
+  * Phase 2: halve the window, or close it on the probe that decides 0.02 mV of both signs right
+  * Wrong decisions of both signs mean that 0.02 mV is not resolved in time; the window then stays as it is.
+  if phase eq 2
+    let refinements = refinements + 1
+    if wrong_plus + wrong_minus eq 0
+      let low = centre - amplitude
+      let high = centre + amplitude
+      let phase = 3
+    else
+      if wrong_plus gt 0 and wrong_minus gt 0
+        let phase = 3
+      else
+        if wrong_plus gt 0
+          let low = centre
+        else
+          let high = centre
+        end
+      end
+    end
+    if refinements ge 5
+      let phase = 3
+    end
+    let centre = (low + high) / 2
+    if phase eq 3
+      let amplitude = 0.2m
+    end
+  end
+
+  * Phase 1: halve the interval that holds the trip point
   * Wrong decisions of both signs mean a comparator that does not resolve 0.2 mV at all, and end the search.
-  if wrong_plus gt 0 and wrong_minus gt 0
-    break
+  if phase eq 1
+    if wrong_plus + wrong_minus eq 0
+      let found = 1
+      let phase = 2
+      let low = centre - amplitude
+      let high = centre + amplitude
+      let amplitude = 0.02m
+    else
+      if wrong_plus gt 0 and wrong_minus gt 0
+        break
+      end
+      if wrong_plus gt 0
+        let low = centre
+      else
+        let high = centre
+      end
+      let centre = (low + high) / 2
+
+      * Give up after ten runs, at 31 uV of the trip point, as a comparator that resolves 0.2 mV has shown it
+      if attempt ge 9
+        break
+      end
+    end
   end
-  if wrong_plus gt 0
-    let low = centre
-  else
-    let high = centre
-  end
-  let centre = (low + high) / 2
   let attempt = attempt + 1
 end
 let half = supply / 2
@@ -146,13 +202,17 @@ let input_diff = v(inp) - v(inn)
 * around the kickback reads. Print no figure then, and an error line that voids the run.
 if stop lt 12.999n
   echo Error: comp_delay: the transient stopped at $&stop s and voids the run
-  let found = 0
+  let timed = 0
 else
   if found eq 0
     echo Error: comp_delay: no centre within plus or minus $&range V gave six right decisions, which voids the run
+  else
+    if timed eq 0
+      echo Error: comp_delay: the timed run about the refined centre $&centre V did not decide all six right, which voids the run
+    end
   end
 end
-if found gt 0
+if timed gt 0
   let trip_point_v = centre
   print trip_point_v
 

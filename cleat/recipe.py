@@ -3,6 +3,8 @@
 from .netlist import device
 from .primitives import Finger, diff_pair, matched_group
 from .primitives.matched import check_dummies
+from .primitives.mos_row import DUMMY, assign_diffusions
+from .primitives.row_stack import Region
 from .technology import MOS_LAYERS
 
 
@@ -68,6 +70,49 @@ def group(name, devices, letters, patterns, dummies, apart=None, rail=None):
     drawn = matched_group(name, kind, patterns, fingers, {}, apart=apart, rail=rail)
     check_dummies(name, drawn[1], listed(devices, list(letters.values()) + dummies), rail, width, length)
     return drawn
+
+
+def region(name, devices, kind, letters, patterns, dummies=(), apart=None):
+    """Take schematic devices of one kind, each letter with its own finger size, as a region of a row stack.
+
+    Every device's fingers must all stand in the patterns, and the dummy letters must match the dummies that
+    the schematic lists by the net of their diffusions."""
+    rail = MOS_LAYERS[kind]["off_rail"]
+    fingers = {}
+    for letter, instance in letters.items():
+        one = device(devices, instance)
+        if one.kind != kind:
+            raise RecipeError(f"{name}: {instance} is {one.kind}, the region {kind}")
+        if one.multiplier != 1:
+            raise RecipeError(f"{name}: {instance} has m={one.multiplier}; give the size with ng and keep m=1")
+        if one.body != rail:
+            raise RecipeError(f"{name}: {instance} has its body on {one.body}, the region's ring is {rail}")
+        fingers[letter] = Finger(one.gate, one.source, one.drain, one.finger_width_nm, one.length_nm)
+
+    # Count each device's fingers in the patterns
+    for letter, instance in letters.items():
+        drawn = sum(pattern.count(letter) for pattern in patterns)
+        if drawn != device(devices, instance).fingers:
+            raise RecipeError(f"{name}: the patterns draw {drawn} fingers of {instance}, the schematic "
+                              f"{device(devices, instance).fingers}")
+
+    # Count the dummies by the net of their diffusions, each the size of its row's devices
+    drawn = {}
+    for pattern in patterns:
+        nets, _ = assign_diffusions(pattern, fingers, rail)
+        real = [fingers[letter] for letter in pattern if letter != DUMMY]
+        for index, letter in enumerate(pattern):
+            if letter == DUMMY:
+                drawn.setdefault(nets[index], []).append((real[0].width, real[0].length))
+    listed = {}
+    for instance in dummies:
+        one = device(devices, instance)
+        if one.gate != rail or one.source != one.drain:
+            raise RecipeError(f"{name}: {instance} is no dummy (gate on {rail}, source on drain)")
+        listed.setdefault(one.drain, []).extend([(one.finger_width_nm, one.length_nm)] * one.fingers)
+    if {net: sorted(sizes) for net, sizes in drawn.items()} != {net: sorted(sizes) for net, sizes in listed.items()}:
+        raise RecipeError(f"{name}: the patterns draw dummy fingers {drawn}, the schematic lists {listed}")
+    return Region(name, kind, tuple(patterns), fingers, apart)
 
 
 def capacitors(devices, model="cap_cmim"):

@@ -174,7 +174,7 @@ def test_planted_delay(decks, tmp_path, case):
     print(f"  {'passes' if measured <= limit else 'fails'} the decision_time row")
 
 
-@pytest.mark.parametrize("case, planted", [("offset_plus", 3e-3), ("offset_minus", -3e-3)])
+@pytest.mark.parametrize("case, planted", [("offset_plus", 3e-3), ("offset_minus", -3e-3), ("offset_off_grid", 2.87e-3)])
 def test_planted_offset(decks, tmp_path, case, planted):
     # Check that the stand-in holds the planted offset
     held = stand_in_parameters(CASES / f"{case}.spice")
@@ -183,11 +183,11 @@ def test_planted_offset(decks, tmp_path, case, planted):
     figures = read_figures(run(decks["comp_delay"], case, tmp_path))
 
     # Compare the trip point and the delay with the planted ones
-    # The search stops once all six decisions are right, so the centre lies within 0.2 mV of the trip point.
+    # The search narrows the window with decisions of 0.02 mV, so the centre lies within 0.03 mV of the trip point.
     trip = figure(figures, "trip_point_v", case)
     measured = figure(figures, "decision_time_s", case)
     print(f"  trip_point_v {trip * 1e3:+.3f} mV, decision_time_s {measured * 1e12:.1f} ps")
-    assert abs(trip - planted) < 0.2e-3, f"{case}: trip_point_v {trip:.4g} V against {planted:.4g} V"
+    assert abs(trip - planted) < 0.03e-3, f"{case}: trip_point_v {trip:.4g} V against {planted:.4g} V"
     assert abs(measured - 0.5e-9) < TIME_TOLERANCE_S, f"{case}: decision_time_s {measured:.4g} s against 0.5 ns"
 
 

@@ -6,36 +6,36 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from cleat.assembly import assemble, stack
 from cleat.magic import build
 from cleat.netlist import read_devices
-from cleat.recipe import group, pair
+from cleat.primitives.row_stack import row_stack
+from cleat.recipe import region
 
 CELL = "comparator"
 PORTS = ["INP", "INN", "CLKC", "COMPP", "COMPN", "VDD", "VSS"]
 
-# Groups; each letter is one schematic device and D is the dummy letter. The two halves of every
-# differential pair share a group, in rows of one device each, with the rows of each half above and below
-# those of the other. Every net's Metal2 track runs the whole length of its row, so two nets of a pair in one
-# row would couple along all of it, and a femtofarad more on DP than on DN moves the offset by about 3 mV.
-LATCH_P = {"T": "M1", "P": "M12", "N": "M13", "X": "M18", "Y": "M20"}
-LATCH_P_ROWS = ["P" * 10, "N" * 10, "N" * 10, "P" * 10, "XX", "YY", "TT"]
-LATCH_P_PAIR = {"A": "M6", "B": "M7"}
-LATCH_P_PAIR_ROWS = ["AA", "BB", "BB", "AA"]
-LATCH_N = {"T": "M14", "P": "M4", "N": "M5", "X": "M17", "Y": "M19"}
-LATCH_N_ROWS = ["PN", "X", "Y", "T" * 8]
-LATCH_N_PAIR = {"A": "M8", "B": "M9"}
-LATCH_N_PAIR_ROWS = ["AAAA", "BBBB", "BBBB", "AAAA"]
-LOGIC_N = {"C": "M15", "Q": "M23", "R": "M24", "S": "M27", "U": "M28"}
-LOGIC_N_ROWS = ["CC", "QR", "SU"]
-LOGIC_P = {"C": "M16", "Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
-LOGIC_P_ROWS = ["CCCC", "QRRQ", "SUUS"]
+# Regions from the bottom up, each letter one schematic device and D the dummy letter. The latch's nodes LP and
+# LN are on the adjacent rows of the two middle regions, the drains DP and DN between the input pair, the holds
+# and the resets at the top, and the SR latch at the bottom. Each pair of matched devices shares rows in common
+# centroid.
+SR_P = {"Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
+SR_P_ROWS = ["SUUSSUUS", "QRRQQRRQ"]
+LATCH_N = {"Q": "M23", "R": "M24", "S": "M27", "U": "M28", "T": "M14", "A": "M8", "B": "M9", "X": "M17",
+           "Y": "M19"}
+LATCH_N_ROWS = ["QQRRSSUU", "TTTTTTTT", "AAAA", "BBBB", "BBBB", "AAAA", "XX", "YY"]
+LATCH_P = {"X": "M18", "Y": "M20", "A": "M6", "B": "M7", "P": "M12", "N": "M13", "T": "M1", "E": "M2", "F": "M3",
+           "C": "M16"}
+LATCH_P_ROWS = ["XXXX", "YYYY", "AA", "BB", "BB", "AA", "NNPPPPPPNN", "PPNNNNNNPP", "TTTT", "DFEEFFEEFFEEFD",
+                "DEFFEEFFEEFFED", "CCCC"]
 PAIR_DUMMIES = ["MD1", "MD2", "MD3", "MD4"]
+RESETS = {"P": "M4", "C": "M15", "N": "M5"}
+RESETS_ROWS = ["PPPNNN", "CC"]
 
-# Trunks from left to right, the first stage's and the latch's nodes nearest the groups, where their stubs are
-# shortest, each pair side by side, so that its two stubs differ by one pitch only, and a rail between the pairs
-TRUNKS = ["DP", "DN", "VSS", "LP", "LN", "VDD", "XP", "XN", "LT", "TAIL", "CLKB", "CLKC", "COMPP", "COMPN", "INP",
-          "INN"]
+# Columns from left to right, mirrored about TAIL, so that both nets of each pair have neighbours of the same
+# kinds. An empty position (None) keeps each node of the latch and the first stage away from every other net
+# that moves while the latch decides, because columns beside each other couple by about 0.1 fF per um.
+COLUMNS = ["VSS", "VDD", "XP", None, "COMPP", "CLKB", None, "LP", None, "DP", "INP", "TAIL", "INN", "DN", None, "LN",
+           None, "LT", "COMPN", None, "XN", "CLKC"]
 
 
 def schematic():
@@ -45,18 +45,14 @@ def schematic():
 def draw():
     devices = schematic()
 
-    # Input pair in common centroid, then the latch halves as interleaved pairs and the logic a device a row
-    input_pair = pair(f"{CELL}_input_pair", devices, "M2", "M3", PAIR_DUMMIES)
-    latch_p = group(f"{CELL}_latch_p", devices, LATCH_P, LATCH_P_ROWS, [], apart=("LP", "LN"))
-    latch_p_pair = group(f"{CELL}_latch_p_pair", devices, LATCH_P_PAIR, LATCH_P_PAIR_ROWS, [], apart=("LP", "LN"))
-    latch_n = group(f"{CELL}_latch_n", devices, LATCH_N, LATCH_N_ROWS, [])
-    latch_n_pair = group(f"{CELL}_latch_n_pair", devices, LATCH_N_PAIR, LATCH_N_PAIR_ROWS, [])
-    logic_n = group(f"{CELL}_logic_n", devices, LOGIC_N, LOGIC_N_ROWS, [])
-    logic_p = group(f"{CELL}_logic_p", devices, LOGIC_P, LOGIC_P_ROWS, [])
-
-    # Stack from the output logic through the latch to the input pair
-    placements = stack([[logic_p], [logic_n], [latch_n], [latch_n_pair], [latch_p_pair], [latch_p], [input_pair]])
-    block, _, _ = assemble(CELL, placements, {net: net for net in PORTS}, order=TRUNKS)
+    # Regions from the bottom up
+    regions = [
+        region("sr_p", devices, "pmos", SR_P, SR_P_ROWS),
+        region("latch_n", devices, "nmos", LATCH_N, LATCH_N_ROWS),
+        region("latch_p", devices, "pmos", LATCH_P, LATCH_P_ROWS, PAIR_DUMMIES, apart=("LP", "LN")),
+        region("resets", devices, "nmos", RESETS, RESETS_ROWS, apart=("DP", "DN")),
+    ]
+    block, _ = row_stack(CELL, regions, COLUMNS, {net: net for net in PORTS}, axis="TAIL")
     return block
 
 

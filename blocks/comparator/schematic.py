@@ -11,9 +11,12 @@ from cleat.schematic import Sheet, symbol
 HERE = Path(__file__).resolve().parent
 CELL = "comparator"
 
-# Input pair, pMOS for the virtual-ground common mode of about 0.3 V; its size sets the offset
-PAIR_FINGERS = 8
-PAIR_FINGER_UM = 2.0
+# Input pair, pMOS for the virtual-ground common mode of about 0.3 V
+# Make the pair wide at a low current density. Its gm / ID sets the first stage's gain when the latch takes
+# over, and with it how far the latch's own mismatch reaches the input, so that a wider pair lowers the offset
+# without slowing the decision.
+PAIR_FINGERS = 12
+PAIR_FINGER_UM = 4.0
 PAIR_LENGTH_UM = 0.3
 
 # Everything else in 1 um fingers at the minimum length
@@ -30,11 +33,11 @@ def schematic():
     # First stage: pMOS tail, input pair, drains held at VSS in reset
     # Keep the tail on in reset too. Its current then flows to VSS through M4 and M5, but the tail node no
     # longer sags through the pair in reset and needs no recharge at the rise of CLKC, which saves 100 to 150 ps.
-    sheet.mos("M1", "pmos", 2, "TAIL", "VSS", "VDD", "VDD")
+    sheet.mos("M1", "pmos", 4, "TAIL", "VSS", "VDD", "VDD")
     sheet.mos("M2", "pmos", PAIR_FINGERS, "DP", "INP", "TAIL", "VDD", length_um=PAIR_LENGTH_UM, width_um=PAIR_FINGER_UM)
     sheet.mos("M3", "pmos", PAIR_FINGERS, "DN", "INN", "TAIL", "VDD", length_um=PAIR_LENGTH_UM, width_um=PAIR_FINGER_UM)
-    sheet.mos("M4", "nmos", 1, "DP", "CLKB", "VSS", "VSS")
-    sheet.mos("M5", "nmos", 1, "DN", "CLKB", "VSS", "VSS")
+    sheet.mos("M4", "nmos", 3, "DP", "CLKB", "VSS", "VSS")
+    sheet.mos("M5", "nmos", 3, "DN", "CLKB", "VSS", "VSS")
 
     # Input-pair end dummies, gates on the off rail and both diffusions on the drain beside them (design
     # review R6), one of each drain in each row
@@ -45,12 +48,15 @@ def schematic():
     # M12 and M13 in reset. The drain that rises first lets its output go, so that DN, which rises first when
     # INP is above INN, releases LN. M12 and M13 must hold the outputs against the latch until the drains
     # rise, or the latch decides on its own mismatch before the input has spoken.
-    sheet.mos("M6", "pmos", 4, "LP", "LN", "VDD", "VDD", length_um=0.26)
-    sheet.mos("M7", "pmos", 4, "LN", "LP", "VDD", "VDD", length_um=0.26)
+    # Keep the pMOS half of the latch at the minimum length. Its mismatch hardly reaches the input, and at
+    # 0.13 um it pulls the outputs apart sooner from the common level of about 0.5 V, where both halves of the
+    # latch are weak at ss_hot.
+    sheet.mos("M6", "pmos", 4, "LP", "LN", "VDD", "VDD")
+    sheet.mos("M7", "pmos", 4, "LN", "LP", "VDD", "VDD")
     sheet.mos("M8", "nmos", 8, "LP", "LN", "LT", "VSS", length_um=0.26)
     sheet.mos("M9", "nmos", 8, "LN", "LP", "LT", "VSS", length_um=0.26)
-    sheet.mos("M12", "pmos", 20, "LP", "DP", "VDD", "VDD")
-    sheet.mos("M13", "pmos", 20, "LN", "DN", "VDD", "VDD")
+    sheet.mos("M12", "pmos", 10, "LP", "DP", "VDD", "VDD", width_um=2.0)
+    sheet.mos("M13", "pmos", 10, "LN", "DN", "VDD", "VDD", width_um=2.0)
     sheet.mos("M14", "nmos", 8, "LT", "CLKC", "VSS", "VSS")
 
     # Clock complement
@@ -58,20 +64,20 @@ def schematic():
     sheet.mos("M16", "pmos", 4, "CLKB", "CLKC", "VDD", "VDD")
 
     # Buffers, so that the latch's outputs see the same load whatever the SR latch holds
-    sheet.mos("M17", "nmos", 1, "XP", "LP", "VSS", "VSS")
-    sheet.mos("M18", "pmos", 2, "XP", "LP", "VDD", "VDD")
-    sheet.mos("M19", "nmos", 1, "XN", "LN", "VSS", "VSS")
-    sheet.mos("M20", "pmos", 2, "XN", "LN", "VDD", "VDD")
+    sheet.mos("M17", "nmos", 2, "XP", "LP", "VSS", "VSS")
+    sheet.mos("M18", "pmos", 4, "XP", "LP", "VDD", "VDD")
+    sheet.mos("M19", "nmos", 2, "XN", "LN", "VSS", "VSS")
+    sheet.mos("M20", "pmos", 4, "XN", "LN", "VDD", "VDD")
 
     # SR latch of two NOR gates, which holds the decision while both buffers are back at VSS
-    sheet.mos("M21", "pmos", 2, "QP", "XP", "VDD", "VDD")
-    sheet.mos("M22", "pmos", 2, "COMPP", "COMPN", "QP", "VDD")
-    sheet.mos("M23", "nmos", 1, "COMPP", "XP", "VSS", "VSS")
-    sheet.mos("M24", "nmos", 1, "COMPP", "COMPN", "VSS", "VSS")
-    sheet.mos("M25", "pmos", 2, "QN", "XN", "VDD", "VDD")
-    sheet.mos("M26", "pmos", 2, "COMPN", "COMPP", "QN", "VDD")
-    sheet.mos("M27", "nmos", 1, "COMPN", "XN", "VSS", "VSS")
-    sheet.mos("M28", "nmos", 1, "COMPN", "COMPP", "VSS", "VSS")
+    sheet.mos("M21", "pmos", 4, "QP", "XP", "VDD", "VDD")
+    sheet.mos("M22", "pmos", 4, "COMPP", "COMPN", "QP", "VDD")
+    sheet.mos("M23", "nmos", 2, "COMPP", "XP", "VSS", "VSS")
+    sheet.mos("M24", "nmos", 2, "COMPP", "COMPN", "VSS", "VSS")
+    sheet.mos("M25", "pmos", 4, "QN", "XN", "VDD", "VDD")
+    sheet.mos("M26", "pmos", 4, "COMPN", "COMPP", "QN", "VDD")
+    sheet.mos("M27", "nmos", 2, "COMPN", "XN", "VSS", "VSS")
+    sheet.mos("M28", "nmos", 2, "COMPN", "COMPP", "VSS", "VSS")
 
     # Ports, title and notes
     sheet.ports(PORTS)

@@ -1,7 +1,7 @@
 * Ideal comparator stand-in with a decision delay of 0.5 ns and an offset of -3 mV
 * Deliberate test input, no model of the cell. It takes the sign of INP - INN where CLKC rises through VDD / 2, and
 * both outputs cross VDD / 2 toward the new decision delay later, within about 1 ps.
-* tests/test_comp_delay_noise.py expects comp_delay to find its trip point within 0.2 mV and report 0.5 ns.
+* tests/test_comp_delay_noise.py expects comp_delay to find its trip point within 0.03 mV and report 0.5 ns.
 .subckt comparator INP INN CLKC COMPP COMPN VDD VSS
 + params: delay=0.5n offset=-3m
 
