@@ -33,7 +33,7 @@ C {lab_pin.sym} -400 -70 0 0 {name=l17 lab=0}
 C {bsource.sym} -500 -100 0 0 {name=Binn VAR=V FUNC="vcmi - v(DIFF) / 2" m=1}
 C {lab_pin.sym} -500 -130 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} -500 -70 0 0 {name=l19 lab=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=Mrep l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=Mrep l=0.2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 330 0 1 {name=l20 lab=REP_D}
 C {lab_pin.sym} -420 300 0 0 {name=l21 lab=REP_G}
 C {lab_pin.sym} -380 270 0 1 {name=l22 lab=REP_S}

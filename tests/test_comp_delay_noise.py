@@ -191,6 +191,28 @@ def test_planted_offset(decks, tmp_path, case, planted):
     assert abs(measured - 0.5e-9) < TIME_TOLERANCE_S, f"{case}: decision_time_s {measured:.4g} s against 0.5 ns"
 
 
+def test_dead_band_stops_the_narrowing(decks, tmp_path):
+    # Check that a stand-in which leaves 0.02 mV of both signs undecided still gives its delay and a centre
+    held = stand_in_parameters(CASES / "dead_band.spice")
+    assert held == pytest.approx({"delay": 0.5e-9, "offset": 2.87e-3, "band": 0.05e-3})
+    print("comp_delay: dead_band, planted offset +2.87 mV, undecided within 0.05 mV of it, delay 0.50 ns")
+    output = run(decks["comp_delay"], "dead_band", tmp_path)
+    figures = read_figures(output)
+
+    # Find the probe of the narrowing that left both signs undecided
+    probes = re.findall(r"(?m)^comp_delay: phase 2 centre (\S+) V amplitude \S+ V gives (\d+) wrong \+ and (\d+) wrong -",
+                        output)
+    print(f"  narrowing probes {probes}")
+    assert probes and int(probes[-1][1]) > 0 and int(probes[-1][2]) > 0, "the narrowing never met the dead band"
+
+    # Compare the centre and the delay with the planted ones
+    trip = figure(figures, "trip_point_v", "dead_band")
+    measured = figure(figures, "decision_time_s", "dead_band")
+    print(f"  trip_point_v {trip * 1e3:+.3f} mV, decision_time_s {measured * 1e12:.1f} ps")
+    assert abs(trip - 2.87e-3) < 0.05e-3, f"dead_band: trip_point_v {trip:.4g} V against 2.87 mV"
+    assert abs(measured - 0.5e-9) < TIME_TOLERANCE_S, f"dead_band: decision_time_s {measured:.4g} s against 0.5 ns"
+
+
 def test_planted_delays_straddle_the_limit():
     # Check that one planted delay meets the row and the other misses it
     limit = row_limit(DESIGN, "decision_time")

@@ -11,12 +11,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M2 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M2 l=0.2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 270 30 0 1 {name=l7 lab=DP}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=0.2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=DN}
@@ -31,22 +31,22 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=DN}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=CLKB}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MD1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MD1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 1 {name=l21 lab=DP}
 C {lab_pin.sym} 1230 0 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1270 30 0 1 {name=l23 lab=DP}
 C {lab_pin.sym} 1270 0 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MD2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MD2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l25 lab=DP}
 C {lab_pin.sym} 1480 0 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 1520 30 0 1 {name=l27 lab=DP}
 C {lab_pin.sym} 1520 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MD3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MD3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -30 0 1 {name=l29 lab=DN}
 C {lab_pin.sym} 1730 0 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1770 30 0 1 {name=l31 lab=DN}
 C {lab_pin.sym} 1770 0 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MD4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MD4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l33 lab=DN}
 C {lab_pin.sym} 1980 0 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 2020 30 0 1 {name=l35 lab=DN}

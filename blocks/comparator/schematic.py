@@ -14,10 +14,11 @@ CELL = "comparator"
 # Input pair, pMOS for the virtual-ground common mode of about 0.3 V
 # Make the pair wide at a low current density. Its gm / ID sets the first stage's gain when the latch takes
 # over, and with it how far the latch's own mismatch reaches the input, so that a wider pair lowers the offset
-# without slowing the decision.
+# without slowing the decision. Keep its length short, because its gate capacitance loads the virtual ground
+# and lowers the feedback factor (68 fF on each input in reset).
 PAIR_FINGERS = 12
 PAIR_FINGER_UM = 4.0
-PAIR_LENGTH_UM = 0.3
+PAIR_LENGTH_UM = 0.2
 
 # Everything else in 1 um fingers at the minimum length
 FINGER_UM = 1.0

@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The DA comparator `comparator` is drawn and meets its offset row after extraction, but its decision time only on the schematic (`doc/comparator.rst`). The residue bench and the XSPICE SA logic that its rows need are proven on a behavioural stand-in of the block (`doc/residue_bench.rst`) until the top cell is drawn. The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The DA comparator `comparator` is drawn and meets its offset, decision-time and kickback rows after extraction in the short form (`doc/comparator.rst`). The residue bench and the XSPICE SA logic that its rows need are proven on a behavioural stand-in of the block (`doc/residue_bench.rst`) until the top cell is drawn. The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
@@ -50,6 +50,7 @@ Bench schematics under `benches/` are netlisted into `build/bench/BENCH.spice`, 
 | `matched_group` with `spread` | rows of several devices that share a source, each device's pairs of fingers spread over the rows and along them so that every centroid sits near the group's centre |
 | `cap_array` with `binary_grid` | cap_cmim units on a grid assigned to groups, one ring of dummy units with both plates on a fixed net, bottom plates on Metal4 tracks to one Metal3 bus per group, and top plates joined on TopMetal1 or strapped on TopMetal2 |
 | `logic_column` | stages of an nMOS row beside a pMOS row, such as inverters and transmission gates, with the nMOS rows in one substrate-tie ring and the pMOS rows in one n-well-tie ring |
+| `row_stack` with `recipe.region` | regions of rows stacked from the bottom up, each in its own guard ring, every row centred on one axis, and one Metal3 column per net over all the rows that hold it, in an order that you give with empty positions where two columns must keep apart; each device keeps its own finger size |
 
 In a pattern string each letter is one finger of a device and `D` is a dummy. Neighbouring fingers share a diffusion, so the pattern must let every shared diffusion carry one net. A dummy has its gate on the rail that turns it off and both diffusions on its neighbour's net, so it joins no two nets. LVS keeps such a dummy as a device, so the schematic lists the dummies too (instances named `MD...`), and the recipe fails when the drawn dummies and the listed ones differ.
 
