@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {comp_noise: input-referred noise of the comparator's first stage, estimated from simulated gain, slope and device noise} -400 -700 0 0 0.5 0.5 {}
-T {CLKC rises through VDD / 2 at 1, 3, 5 and 7 ns and stays high for 1.0 ns. INP - INN is -5, +5, -5 and +5 mV in turn, at VCMI, from ideal sources.} -400 -640 0 0 0.3 0.3 {}
+T {CLKC rises through VDD / 2 at 1, 3, 5 and 7 ns and stays high for 1.0 ns. INP - INN is -5, +5, -5 and +5 mV in turn, at VCMI, from ideal sources. Vin_ac carries the AC drive that measures the input capacitance in reset.} -400 -640 0 0 0.3 0.3 {}
 T {Mrep is a replica of one input device (XM2 or XM3 of the cell), biased where the first stage's gain peaks. tests/test_comp_delay_noise.py checks its size against the cell.} -400 -610 0 0 0.3 0.3 {}
 C {blocks/comparator/comparator.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=INP}
@@ -28,7 +28,10 @@ C {vsource.sym} -100 -300 0 0 {name=Vdiff value="pwl(0 -5m 2.2n -5m 2.25n 5m 4.2
 C {lab_pin.sym} -100 -330 0 0 {name=l14 lab=DIFF}
 C {lab_pin.sym} -100 -270 0 0 {name=l15 lab=0}
 C {bsource.sym} -400 -100 0 0 {name=Binp VAR=V FUNC="vcmi + v(DIFF) / 2" m=1}
-C {lab_pin.sym} -400 -130 0 0 {name=l16 lab=INP}
+C {lab_pin.sym} -400 -130 0 0 {name=l16 lab=INP_SOURCE}
+C {vsource.sym} -300 -200 0 0 {name=Vin_ac value="dc 0 ac 1"}
+C {lab_pin.sym} -300 -230 0 0 {name=l40 lab=INP}
+C {lab_pin.sym} -300 -170 0 0 {name=l41 lab=INP_SOURCE}
 C {lab_pin.sym} -400 -70 0 0 {name=l17 lab=0}
 C {bsource.sym} -500 -100 0 0 {name=Binn VAR=V FUNC="vcmi - v(DIFF) / 2" m=1}
 C {lab_pin.sym} -500 -130 0 0 {name=l18 lab=INN}
@@ -78,6 +81,13 @@ C {code_shown.sym} 600 -900 0 0 {name=DRIVE only_toplevel=true value="
 "}
 C {code_shown.sym} 600 -800 0 0 {name=MEASURE only_toplevel=true value="
 .control
+* Input capacitance in reset
+* Drive INP alone at 100 MHz at the operating point of time zero, where CLKC is low. The capacitance loads the
+* virtual ground and lowers the feedback factor, so the datasheet reports it.
+ac lin 1 100meg 100meg
+let input_capacitance_f = 0 - imag(i(vin_ac)) / (2 * pi * 100meg)
+set capacitance_value = $&input_capacitance_f
+
 * Transient of four decisions on a grid of 5 ps
 * Drive 5 mV, above the systematic offset of the drawn cell and still small for the first stage. On the
 * schematic its gain peaks at the same time and height, to 0.1 %, at 0.2, 1 and 5 mV.
@@ -186,7 +196,8 @@ else
     let noise_pair_v = sqrt(pair_noise_density_v2_per_hz * pair_gm_s / (drain_capacitance_f * first_stage_gain))
     let noise_reset_v = sqrt(2 * 1.380649e-23 * temperature_k / (drain_capacitance_f * first_stage_gain ^ 2))
     let noise_v = sqrt(noise_pair_v ^ 2 + noise_reset_v ^ 2)
-    print noise_v noise_pair_v noise_reset_v
+    let input_capacitance_f = $capacitance_value
+    print noise_v noise_pair_v noise_reset_v input_capacitance_f
     print first_stage_gain gain_peak_time_s drain_level_v drain_slope_v_per_s drain_capacitance_f tail_v
     print pair_drain_current_a pair_gm_s pair_noise_density_v2_per_hz temperature_k
   end

@@ -30,7 +30,7 @@ INPUT_F = 350e-15
 # Planted delays, kickback and first stage, as the stand-ins' parameter lines hold them
 DELAYS = {"delay_0p5ns": 0.5e-9, "delay_1p0ns": 1.0e-9}
 KICKBACK = {"delay": 0.5e-9, "kick": 50e-18}
-FIRST_STAGE = {"delay": 0.5e-9, "slope": 3e9, "gain": 4.0, "peak": 0.3, "tail": 0.975}
+FIRST_STAGE = {"delay": 0.5e-9, "slope": 3e9, "gain": 4.0, "peak": 0.3, "tail": 0.975, "input": 50e-15}
 
 # Agreement with the hand values
 TIME_TOLERANCE_S = 20e-12
@@ -326,6 +326,15 @@ def test_replica_figures_are_plausible(noise_output):
     assert abs(temperature - KELVIN) < 0.01, f"comp_noise: temperature_k {temperature} K, not {KELVIN} K"
     assert GM_PER_AMPERE[0] < gm / current < GM_PER_AMPERE[1], f"comp_noise: gm / ID of {gm / current:.3g} /V"
     assert GAMMA[0] < gamma < GAMMA[1], f"comp_noise: the replica's noise is {gamma:.3g} times 4kT / gm"
+
+
+def test_planted_input_capacitance(noise_output):
+    # Compare the input capacitance with the stand-in's capacitor, which is all that loads INP
+    measured = figure(read_figures(noise_output), "input_capacitance_f", "first_stage")
+    print(f"comp_noise: first_stage, input_capacitance_f {measured * 1e15:.2f} fF against "
+          f"{FIRST_STAGE['input'] * 1e15:.0f} fF planted")
+    assert abs(measured / FIRST_STAGE["input"] - 1) < READ_BACK_TOLERANCE, \
+        f"first_stage: input_capacitance_f {measured:.4g} F against {FIRST_STAGE['input']:.4g} F"
 
 
 def test_planted_first_stage_noise(noise_output):
