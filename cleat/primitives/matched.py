@@ -17,16 +17,9 @@ def matched_group(name, kind, patterns, devices, ports, guard=True, apart=None, 
     cell = Cell(name)
 
     # Stack the rows
-    rows = []
-    y = 0
-    for index, pattern in enumerate(patterns):
-        row = mos_row(f"{name}_row{index}", kind, pattern, devices, rail, apart)
-        lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
-        offset = y - lowest
-        cell.place(row.cell, 0, offset)
-        rows.append((row, offset))
-        highest = max(rect.top for rects in row.tracks.values() for rect in rects)
-        y = offset + highest + ROW_GAP
+    drawn = [mos_row(f"{name}_row{index}", kind, pattern, devices, rail, apart)
+             for index, pattern in enumerate(patterns)]
+    rows = [(row, offset) for row, _, offset in stack_rows(cell, drawn)]
 
     # One Metal3 column per net, joined to each of its tracks
     right = max(row.diffusion.right for row, _ in rows)
@@ -57,25 +50,45 @@ def matched_group(name, kind, patterns, devices, ports, guard=True, apart=None, 
 
     # Guard ring around everything
     if guard:
-        content = cell.bbox()
-        inner = content.grown(RING_CLEARANCE)
-        ring, outer = guard_ring(f"{name}_ring", kind, inner, ports.get(rail, rail))
-        cell.shapes += ring.shapes
-        cell.labels += ring.labels
-
-        # Rail tracks run left onto the ring strap
-        ring_centre = inner.left - RING_WIDTH // 2
-        for row, offset in rows:
-            for rect in row.tracks.get(rail, []):
-                track = rect.moved(0, offset)
-                cell.box("m2", ring_centre - half_via - metal_end, track.bottom, track.left + 10, track.top)
-                cell.via("m1", "m2", ring_centre, (track.bottom + track.top) // 2)
+        rail_tracks = [rect.moved(0, offset) for row, offset in rows for rect in row.tracks.get(rail, [])]
+        ring_with_rails(cell, f"{name}_ring", kind, ports.get(rail, rail), rail_tracks)
     else:
         # Without a ring the rail tracks become ports, for a ring drawn at the level above
         for row, offset in rows:
             for rect in row.tracks.get(rail, []):
                 cell.label(ports.get(rail, rail), "m2", rect.moved(0, offset))
     return cell, rows, columns
+
+
+def stack_rows(cell, rows, shift=None):
+    """Place rows from the bottom up, ROW_GAP apart between their outermost tracks, each at the x that shift
+    gives for it (0 without shift). Returns (row, x, y) for each."""
+    placed = []
+    y = 0
+    for row in rows:
+        lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
+        offset = y - lowest
+        x = shift(row) if shift else 0
+        cell.place(row.cell, x, offset)
+        placed.append((row, x, offset))
+        y = offset + max(rect.top for rects in row.tracks.values() for rect in rects) + ROW_GAP
+    return placed
+
+
+def ring_with_rails(cell, name, kind, net, rail_tracks):
+    """Draw a guard ring around all that the cell holds and run each rail track, given where it lies in the
+    cell, left onto the ring's strap. Returns the ring's inner and outer edges."""
+    half_via = MAGIC_VIA_NM // 2
+    metal_end = rule("metal_end_over_via")
+    inner = cell.bbox().grown(RING_CLEARANCE)
+    ring, outer = guard_ring(name, kind, inner, net)
+    cell.shapes += ring.shapes
+    cell.labels += ring.labels
+    ring_centre = inner.left - RING_WIDTH // 2
+    for track in rail_tracks:
+        cell.box("m2", ring_centre - half_via - metal_end, track.bottom, track.left + 10, track.top)
+        cell.via("m1", "m2", ring_centre, (track.bottom + track.top) // 2)
+    return inner, outer
 
 
 def diff_pair(name, kind, first, second, source, fingers_per_row, width, length, ports, body=None):

@@ -3,13 +3,9 @@
 from dataclasses import dataclass
 
 from ..cell import Cell
-from ..geometry import Rect
 from ..technology import MAGIC_VIA_NM, MOS_LAYERS, area_rule, rule
-from .guard_ring import RING_WIDTH, guard_ring
+from .matched import ring_with_rails, stack_rows
 from .mos_row import TRACK_PITCH, PatternError, mos_row
-
-ROW_GAP = 600
-RING_CLEARANCE = 500
 
 # Regions keep 1.5 um between their boxes, wells included, for the well and tie spacings
 REGION_GAP = 1500
@@ -81,16 +77,13 @@ def row_stack(name, regions, order, ports, axis=None):
     cells = []
     for region, rail, rows in drawn:
         cell = Cell(f"{name}_{region.name}")
-        placed = []
-        y = 0
-        for row in rows:
-            lowest = min(rect.bottom for rects in row.tracks.values() for rect in rects)
-            offset = y - lowest
+
+        # Centre each row on the axis, on the 5 nm grid
+        def centred(row):
             shift = middle - row.diffusion.right // 2
-            shift -= shift % 5
-            cell.place(row.cell, shift, offset)
-            placed.append((row, shift, offset))
-            y = offset + max(rect.top for rects in row.tracks.values() for rect in rects) + ROW_GAP
+            return shift - shift % 5
+
+        placed = stack_rows(cell, rows, centred)
 
         # Lengthen each track that ends short of its column, on either side
         for row, shift, offset in placed:
@@ -107,17 +100,8 @@ def row_stack(name, regions, order, ports, axis=None):
                         cell.box("m2", left, track.bottom, track.left + 10, track.top)
 
         # Ring around the rows, and the rail tracks run left onto its strap
-        content = cell.bbox()
-        inner = content.grown(RING_CLEARANCE)
-        ring, _ = guard_ring(f"{name}_{region.name}_ring", region.kind, inner, rail)
-        cell.shapes += ring.shapes
-        cell.labels += ring.labels
-        ring_centre = inner.left - RING_WIDTH // 2
-        for row, shift, offset in placed:
-            for rect in row.tracks.get(rail, []):
-                track = rect.moved(shift, offset)
-                cell.box("m2", ring_centre - half_via - metal_end, track.bottom, track.left + 10, track.top)
-                cell.via("m1", "m2", ring_centre, (track.bottom + track.top) // 2)
+        rail_tracks = [rect.moved(shift, offset) for row, shift, offset in placed for rect in row.tracks.get(rail, [])]
+        ring_with_rails(cell, f"{name}_{region.name}_ring", region.kind, rail, rail_tracks)
         cells.append((cell, placed))
 
     # Stack the regions
