@@ -82,7 +82,9 @@ while step lt steps
   * Tighten reltol to 1e-4 after each reset, which drops the options set before it. At the default of
   * 1e-3 the trip points of a mismatch sample moved by up to 0.6 mV with tstep, and its two searches
   * parted by 0.7 mV.
-  option reltol=1e-4
+  * Integrate by Gear's method. With the trapezoidal rule one extracted mismatch sample at tt (seed 13) stopped
+  * on a time step too small at DN, which voided it.
+  option reltol=1e-4 method=gear
 
   * Four decisions
   * Drop the previous step's plot first, so that a transient that makes no plot leaves no time vector for

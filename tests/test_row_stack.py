@@ -108,7 +108,7 @@ def test_stack_draws_through_magic_with_closed_rings(tmp_path):
 
 def test_refusals():
     print("row_stack: a shared net without a column, a repeated or unused column, a port without a column, an "
-          "axis off the columns and an empty end position are refused")
+          "axis off the columns, an empty end position and a repeated region name are refused")
     cases = [
         (["LP"], {}, None, "net LN is on 4 rows but has no column"),
         (["LN"], {}, None, "net LP is on 4 rows but has no column"),
@@ -123,6 +123,11 @@ def test_refusals():
         with pytest.raises(PatternError, match=message):
             row_stack("stack", [lower(), upper()], order, ports, axis=axis)
         print(f"  {order}, ports {ports}, axis {axis}: refused")
+
+    # Refuse two regions of one name, whose cells would collide
+    with pytest.raises(PatternError, match="repeat"):
+        row_stack("stack", [lower(), lower()], ORDER, PORTS)
+    print("  two regions named lower: refused")
 
 
 def test_recipe_region_takes_each_device_at_its_own_size():

@@ -16,8 +16,9 @@ PORTS = ["INP", "INN", "CLKC", "COMPP", "COMPN", "VDD", "VSS"]
 
 # Regions from the bottom up, each letter one schematic device and D the dummy letter. The latch's nodes LP and
 # LN are on the adjacent rows of the two middle regions, the drains DP and DN between the input pair, the holds
-# and the resets at the top, and the SR latch at the bottom. Each pair of matched devices shares rows in common
-# centroid.
+# and the resets at the top, and the SR latch at the bottom. Each pair of matched devices is in common centroid.
+# The two devices of a cross-coupled pair take rows of their own, in the order ABBA, because a row that holds
+# both couples LP to LN along all of its tracks.
 SR_P = {"Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
 SR_P_ROWS = ["SUUSSUUS", "QRRQQRRQ"]
 LATCH_N = {"Q": "M23", "R": "M24", "S": "M27", "U": "M28", "T": "M14", "A": "M8", "B": "M9", "X": "M17",
@@ -31,9 +32,9 @@ PAIR_DUMMIES = ["MD1", "MD2", "MD3", "MD4"]
 RESETS = {"P": "M4", "C": "M15", "N": "M5"}
 RESETS_ROWS = ["PPPNNN", "CC"]
 
-# Columns from left to right, mirrored about TAIL, so that both nets of each pair have neighbours of the same
-# kinds. An empty position (None) keeps each node of the latch and the first stage away from every other net
-# that moves while the latch decides, because columns beside each other couple by about 0.1 fF per um.
+# Columns from left to right, the two nets of each pair at mirrored places about TAIL. An empty position (None)
+# keeps each node of the latch and the buffers from the next column that moves while the latch decides, because
+# columns beside each other couple by about 0.1 fF per um.
 COLUMNS = ["VSS", "VDD", "XP", None, "COMPP", "CLKB", None, "LP", None, "DP", "INP", "TAIL", "INN", "DN", None, "LN",
            None, "LT", "COMPN", None, "XN", "CLKC"]
 

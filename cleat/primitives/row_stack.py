@@ -29,15 +29,18 @@ def row_stack(name, regions, order, ports, axis=None):
 
     order lists the columns from left to right and must name every net that two or more rows hold, except a
     region's rail when only its own region holds it. None in order leaves a column position empty, which keeps
-    the columns on either side apart. Every row is centred on the column of the net axis, or on
-    the middle of the columns, so that two columns at the same distance either side of it reach a row's tracks
-    by the same lengths. ports maps nets to port names, labelled on the columns. Returns the cell and the
-    columns by net."""
+    the columns on either side apart. Every row is centred on the column of the net axis, or on the middle of
+    the columns, so that two columns at the same distance either side of it reach a row's tracks by the same
+    lengths. ports maps nets to port names, labelled on the columns and rings. Returns the cell and the columns
+    by net."""
     nets = [net for net in order if net is not None]
     if len(set(nets)) != len(nets):
         raise PatternError(f"{name}: the column order names a net twice")
     if order[0] is None or order[-1] is None:
         raise PatternError(f"{name}: the column order starts or ends with an empty position")
+    names = [region.name for region in regions]
+    if len(set(names)) != len(names):
+        raise PatternError(f"{name}: the region names {names} repeat")
     missing = sorted(set(ports) - set(order))
     if missing:
         raise PatternError(f"{name}: ports {missing} have no column")
@@ -50,6 +53,11 @@ def row_stack(name, regions, order, ports, axis=None):
         middle = centre[axis]
     else:
         raise PatternError(f"{name}: the axis {axis} is not a column")
+
+    def centred(row):
+        # Centre a row on the axis, on the 5 nm grid
+        shift = middle - row.diffusion.right // 2
+        return shift - shift % 5
 
     # Draw the rows and count the rows that hold each net
     drawn = []
@@ -77,12 +85,6 @@ def row_stack(name, regions, order, ports, axis=None):
     cells = []
     for region, rail, rows in drawn:
         cell = Cell(f"{name}_{region.name}")
-
-        # Centre each row on the axis, on the 5 nm grid
-        def centred(row):
-            shift = middle - row.diffusion.right // 2
-            return shift - shift % 5
-
         placed = stack_rows(cell, rows, centred)
 
         # Lengthen each track that ends short of its column, on either side
@@ -101,7 +103,7 @@ def row_stack(name, regions, order, ports, axis=None):
 
         # Ring around the rows, and the rail tracks run left onto its strap
         rail_tracks = [rect.moved(shift, offset) for row, shift, offset in placed for rect in row.tracks.get(rail, [])]
-        ring_with_rails(cell, f"{name}_{region.name}_ring", region.kind, rail, rail_tracks)
+        ring_with_rails(cell, f"{name}_{region.name}_ring", region.kind, ports.get(rail, rail), rail_tracks)
         cells.append((cell, placed))
 
     # Stack the regions
