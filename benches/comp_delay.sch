@@ -186,7 +186,7 @@ while attempt lt 16
       end
       let centre = (low + high) / 2
 
-      * Give up after ten runs, at 31 uV of the trip point, as a comparator that resolves 0.2 mV has shown it
+      * Give up after ten runs, when the interval is 31 uV wide and no centre has decided all six right
       if attempt ge 9
         break
       end

@@ -1,9 +1,9 @@
-comparator: DA comparator, draft
-================================
+comparator: DA comparator
+=========================
 
 ``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The cell is a draft and is not signed off. Its schematic meets the rows decision_time and kickback at every corner and comparator_offset at tt. The drawn cell meets comparator_offset, but its wiring slows the latch so much that it resolves 0.2 mV within the clock-high time only at tt_1v2, and the rows decision_time and kickback stay in ``signoff/pending``. The section on the drawn cell gives the figures.
+The drawn cell meets the rows comparator_offset, decision_time and kickback after extraction at every corner of the short form, and decision_time and kickback at every corner of the full form too. Its offset sigma is 1.85 mV at tt, within the design target of 2 mV. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
 
 Circuit
 -------
@@ -18,21 +18,24 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - W (um), L (um)
    * - M1
      - first-stage tail, always on
-     - 2, 0.13
+     - 4, 0.13
    * - M2, M3
-     - input pair, common centroid, 8 fingers of 2 um each
-     - 16, 0.3
+     - input pair, common centroid, 12 fingers of 4 um each
+     - 48, 0.2
    * - MD1 to MD4
      - input-pair end dummies
-     - 2, 0.3
+     - 4, 0.2
    * - M4, M5
      - drain reset to VSS
-     - 1, 0.13
-   * - M6, M7 and M8, M9
-     - latch, pMOS and nMOS cross-coupled pairs
-     - 4 and 8, 0.26
+     - 3, 0.13
+   * - M6, M7
+     - latch, pMOS cross-coupled pair
+     - 4, 0.13
+   * - M8, M9
+     - latch, nMOS cross-coupled pair
+     - 8, 0.26
    * - M12, M13
-     - hold devices, LP and LN to VDD while the drains are low
+     - hold devices, LP and LN to VDD while the drains are low, 10 fingers of 2 um each
      - 20, 0.13
    * - M14
      - latch tail, on while CLKC is high
@@ -42,10 +45,10 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - 2 / 4, 0.13
    * - M17 to M20
      - buffers, so that LP and LN see the same load whatever the SR latch holds
-     - 1 / 2, 0.13
+     - 2 / 4, 0.13
    * - M21 to M28
      - SR latch of two NOR gates
-     - 1 / 2, 0.13
+     - 2 / 4, 0.13
 
 The tail stays on through the reset, and its current flows to VSS through M4 and M5 then. A tail switched by CLKC let the tail node sag through the pair in reset, and recharging it took 100 to 150 ps of every decision. The hold devices must outlast the latch's pull until the drains have risen, or the latch decides on its own mismatch. Their width against M14 sets the balance between offset and speed (see Sizing).
 
@@ -84,18 +87,20 @@ Benches
      - two bisections of 12 steps on the differential input at 0.3 V, by alterparam inside one run, one after a low decision and one after a high one
      - offset_v (their mean), hysteresis_v, trip_up_v, trip_down_v
    * - comp_delay
-     - a bisection that moves the centre of six 0.2 mV inputs of alternating sign until all six decisions are right, then the time from CLKC through VDD / 2 to both SR-latch outputs past VDD / 2, and the differential charge left on a floating 350 fF source after a decision and the return to reset
+     - a bisection that moves the centre of six 0.2 mV inputs of alternating sign until all six decisions are right, then up to five steps that narrow the centre with decisions of 0.02 mV, then the time from CLKC through VDD / 2 to both SR-latch outputs past VDD / 2 for 0.2 mV about that centre, and the differential charge left on a floating 350 fF source after a decision and the return to reset
      - decision_time_s (slower sign), kickback_v, trip_point_v, supply_current_a
    * - comp_noise
-     - the first stage's gain at its peak, its drains' level and slope, and the .noise density of a replica input device at that bias, combined into the input-referred noise of the pair and of the drains' reset, as the bench's header derives
-     - noise_v, first_stage_gain
+     - the first stage's gain at its peak, its drains' level and slope, and the .noise density of a replica input device at that bias, combined into the input-referred noise of the pair and of the drains' reset, as the bench's header derives; and an AC drive of INP alone in reset
+     - noise_v, first_stage_gain, input_capacitance_f
 
 The comp_delay bench reads two of its six decisions with the inputs floating on their 350 fF, as the virtual ground floats in the DA steps. A decision that the comparator's own kickback turns over within its window shows there as a wrong decision.
+
+The narrowing matters on a cell with an offset. The first bisection stops at the first centre that gives six right decisions, which lies anywhere within 0.2 mV of the trip point, so one sign could be timed with almost no overdrive. The narrowing puts the centre within 0.02 mV of the trip point, or keeps the last probe when 0.02 mV of neither sign is decided in time. ``tests/test_comp_delay_noise.py`` checks both on stand-ins with offsets of plus and minus 3 mV, of +2.87 mV and of +2.87 mV with a dead band of 0.05 mV.
 
 Results on the schematic
 ------------------------
 
-All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schematic`` and ``signoff sim signoff/residue_amp.toml comp_noise --schematic`` at commit eea3df4.
+The figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schematic`` and ``signoff sim signoff/residue_amp.toml comp_noise --schematic`` at commit ea6089c.
 
 .. list-table::
    :header-rows: 1
@@ -106,170 +111,278 @@ All figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schema
      - supply current (uA)
      - noise_v (uV rms)
      - first-stage gain
+     - input capacitance (fF)
    * - tt
-     - 0.558
-     - 0.06
-     - 372
-     - 498
-     - 2.22
+     - 0.460
+     - 0.31
+     - 463
+     - 317
+     - 3.32
+     - 68.0
    * - ss_hot
-     - 0.717
-     - 0.56
-     - 338
-     - 570
-     - 2.27
-   * - ss_cold
-     - 0.623
-     - 0.19
-     - 334
-     - 450
-     - 2.17
-   * - ff_cold
-     - 0.432
-     - 0.03
-     - 397
-     - 426
-     - 2.32
-   * - ff_hot
-     - 0.507
+     - 0.592
      - 0.05
-     - 410
-     - 533
-     - 2.52
+     - 419
+     - 365
+     - 3.33
+     - 63.8
+   * - ss_cold
+     - 0.528
+     - 0.07
+     - 399
+     - 280
+     - 3.34
+     - 66.1
+   * - ff_cold
+     - 0.359
+     - 0.17
+     - 525
+     - 274
+     - 3.45
+     - 73.9
+   * - ff_hot
+     - 0.401
+     - 1.00
+     - 556
+     - 352
+     - 3.57
+     - 72.0
    * - sf
-     - 0.547
-     - 0.18
-     - 357
-     - 457
-     - 2.56
+     - 0.455
+     - 0.06
+     - 474
+     - 297
+     - 3.71
+     - 71.2
    * - fs
-     - 0.562
-     - 0.16
-     - 387
-     - 549
-     - 1.89
+     - 0.462
+     - 0.07
+     - 454
+     - 343
+     - 2.90
+     - 65.6
    * - tt_1v2
-     - 0.449
-     - 0.03
-     - 441
-     - 489
-     - 2.32
+     - 0.371
+     - 0.25
+     - 583
+     - 312
+     - 3.47
+     - 69.1
    * - ss_hot_1v2
-     - 0.578
-     - 0.04
-     - 401
-     - 558
-     - 2.39
+     - 0.477
+     - 0.09
+     - 523
+     - 357
+     - 3.52
+     - 65.0
    * - ff_cold_1v2
-     - 0.348
-     - 0.08
-     - 476
-     - 421
-     - 2.39
+     - 0.290
+     - 0.13
+     - 672
+     - 271
+     - 3.56
+     - 74.9
 
-The supply current is the average over one 2 ns step. The rows decision_time (at most 0.9 ns) and kickback (at most 0.05 mV) hold at every corner on the schematic. The stretch row comparator_noise (at most 160 uV) is missed by a factor of about three.
-
-``signoff sim signoff/residue_amp_short.toml comp_offset --schematic --samples 40 --corner tt`` at commit eea3df4 gives an offset sigma of 2.65 mV over the 40 samples, from -4.32 to +6.51 mV, against the row's 3 mV and the design target of 2 mV. The hysteresis lies between -47 and +70 uV in every sample.
+The supply current is the average over one 2 ns step.
 
 .. figure:: pictures/comparator_delay.png
 
-   Time from CLKC to COMPP against the input on the schematic, one decision from the opposite state with ideal inputs, at tt, ss_hot and ss_cold. The dashed line is the row's 0.9 ns. Drawn by ``python3 doc/scripts/comparator_delay.py build/doc/comparator_delay doc/pictures/comparator_delay.png`` at commit eea3df4.
+   Time from CLKC to COMPP against the input on the schematic, one decision from the opposite state with ideal inputs, at tt, ss_hot and ss_cold. The dashed line is the row's 0.9 ns. Drawn by ``python3 doc/scripts/comparator_delay.py build/doc/comparator_delay doc/pictures/comparator_delay.png`` at commit 1fe36c4.
 
-The curve is flat. From 100 mV down to 0.2 mV the decision takes only 0.22 to 0.29 ns longer, so the time goes into the first stage's rise to the hold devices' threshold and into the buffers and the SR latch, not into regeneration. At 0.2 mV and tt the plot's single decision takes 0.557 ns against comp_delay's 0.558 ns.
-
-Stage noise
------------
-
-Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 beta and the DA quantization. With the 498 uV of the schematic at tt and a beta of 0.17, the comparator contributes 732 uV at the stage input, against 186 uV of kT/C and 90 uV of quantization, so the stage noise is about 761 uV rms, against the plan's 313 uV at the paper's 160 uV. The first stage's gain of about 2.2 at the moment the latch takes over leaves the noise of the latch large at the input, and the bench leaves that noise out, so the real figure is higher.
+From 100 mV down to 0.2 mV the decision takes 0.19 to 0.25 ns longer. The rest of the time goes into the first stage's rise to the hold devices' threshold and into the buffers and the SR latch. At 0.2 mV and tt the plot's single decision takes 0.460 ns, as comp_delay's does.
 
 The drawn cell
 --------------
 
-The layout stacks seven guarded groups and joins them by Metal5 trunks to one side. Each row of the latch and the first stage holds one device, and the rows of each half of a pair lie above and below those of the other, because every net's Metal2 track runs the whole length of its row. The cell is clean in DRC and LVS, and its area is 2,935 um2.
+The layout is a row stack of four regions, each in its own guard ring. From the bottom, they hold the pMOS half of the SR latch, then the nMOS devices of the latch, its tail, the buffers and the SR latch, then the pMOS devices from the buffers through the latch, the hold devices and the tail to the input pair and the CLKC inverter, and at the top the drain resets and the CLKC inverter's nMOS device. Every row is centred on the column of TAIL, and each net runs on one Metal3 column over all the rows that hold it. The two nets of each pair have their columns at mirrored places about TAIL, and an empty position keeps each latch and buffer node from the next column that moves while the latch decides, because neighbouring columns couple by about 0.1 fF per um. Each device of a cross-coupled pair has rows of its own. The cell is 11.4 um by 103.9 um (1,188 um2), clean in DRC and LVS.
 
 .. figure:: pictures/comparator_layout.png
 
-   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit eea3df4.
-
-The extraction still adds about as much capacitance to the latch and first-stage nodes as their devices have.
+   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit 1fe36c4.
 
 .. list-table::
    :header-rows: 1
 
-   * - node
+   * - nodes
      - wiring capacitance (fF)
-     - of it to the other side of the pair (fF)
+     - between the two (fF)
    * - LP, LN
-     - 40.3, 36.3
-     - 9.2
+     - 20.1, 20.1
+     - 2.05
    * - DP, DN
-     - 27.2, 30.6
-     - 7.4
+     - 23.1, 23.5
+     - 3.79
    * - XP, XN
-     - 24.4, 19.4
-     - 6.7
+     - 17.3, 16.6
+     - 0.07
+   * - INP, INN
+     - 13.9, 14.0
+     - 5.65
 
-These are the sums of the capacitors in the netlist that ``signoff run`` extracts from the cell at commit eea3df4. With both nets of a pair in one row, as at commit 8256749, the coupling between the latch outputs was 21.4 fF and between the drains 12.8 fF.
+``python3 doc/scripts/node_capacitance.py build/signoff/residue_amp.sim.comp_noise/netlists/comparator.spice lp,ln dp,dn xp,xn inp,inn`` printed the table from the netlist that ``signoff sim`` extracted at commit ea6089c. The stack of seven groups joined by Metal5 trunks that the cell had at commit eea3df4 put 40.3 and 36.3 fF on LP and LN.
 
-The two sides also differ, by 4.0 fF on the latch outputs and 3.4 fF on the drains, and the extracted cell without mismatch trips at +1.02 mV with 62.5 uV of hysteresis (``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt --samples 0`` at commit 2f69f3b, 37.0 s for the run against a budget of 2 s).
+Extracted results
+-----------------
+
+The decision time, kickback, noise and input capacitance come from ``signoff sim signoff/residue_amp.toml comp_delay`` and ``signoff sim signoff/residue_amp.toml comp_noise`` at commit ea6089c.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure, extracted
-     - result
-     - run at commit 2f69f3b
-   * - offset sigma, 40 samples at tt
-     - 2.75 mV, from -5.55 to +8.96 mV, each trip point found within 62 to 375 uV; the row comparator_offset (at most 3 mV) is met
-     - ``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt``
-   * - decision time and kickback, tt_1v2
-     - 0.784 ns and 0.59 uV, trip point +1.44 mV
-     - ``signoff sim signoff/residue_amp_short.toml comp_delay``
-   * - decision time and kickback, tt, ss_hot, ss_cold and ff_hot
-     - void, because no centre within plus or minus 16 mV gives six right decisions within the clock-high time
-     - the same
+   * - corner
+     - decision_time (ns)
+     - kickback (uV)
+     - trip point (mV)
+     - supply current (uA)
+     - noise_v (uV rms)
+     - input capacitance (fF)
+   * - tt
+     - 0.616
+     - 0.101
+     - -1.000
+     - 515
+     - 284
+     - 71.4
+   * - ss_hot
+     - 0.807
+     - 0.046
+     - -0.975
+     - 479
+     - 322
+     - 68.4
+   * - ss_cold
+     - 0.749
+     - 0.108
+     - -1.000
+     - 453
+     - 250
+     - 70.0
+   * - ff_cold
+     - 0.463
+     - 0.235
+     - -1.000
+     - 571
+     - 248
+     - 76.0
+   * - ff_hot
+     - 0.520
+     - 0.219
+     - -0.856
+     - 608
+     - 322
+     - 74.8
+   * - sf
+     - 0.610
+     - 0.095
+     - -0.825
+     - 523
+     - 268
+     - 74.1
+   * - fs
+     - 0.613
+     - 0.075
+     - -1.300
+     - 511
+     - 304
+     - 69.4
+   * - tt_1v2
+     - 0.487
+     - 0.173
+     - -1.050
+     - 641
+     - 282
+     - 72.2
+   * - ss_hot_1v2
+     - 0.644
+     - 0.081
+     - -0.975
+     - 589
+     - 318
+     - 69.3
+   * - ff_cold_1v2
+     - 0.372
+     - 0.132
+     - -1.050
+     - 721
+     - 247
+     - 76.8
 
-Over the full form's corners, ``signoff sim signoff/residue_amp.toml comp_offset`` at commit 1035c0d gives these sigmas of 40 extracted samples each. The run took 17.5 minutes on 8 cores.
+The decision_time row (at most 0.9 ns) holds with 93 ps to spare at ss_hot, and the kickback row (at most 0.05 mV) by a factor of 200. The trip point without mismatch lies 0.8 to 1.3 mV below zero at every corner. The extraction gives DN 0.4 fF more wiring and 0.37 um2 more drain junction than DP. In a probe of an earlier layout, evening out such differences on DP and DN removed most of the trip point's offset.
+
+Offset
+------
+
+``signoff sim signoff/residue_amp.toml comp_offset --samples 40`` at commit 5568a08 gives these figures over 40 extracted samples at each corner of the full form's offset row. The run took 26 minutes on 8 cores, and one sample's run took 41 s (the median at tt, eight runs at a time) against the bench's budget of 2 s.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - offset sigma (mV)
+     - offsets (mV)
      - hysteresis (uV)
    * - tt
-     - 2.75
-     - 0 to 141
+     - 1.85
+     - -4.57 to +4.10
+     - -8 to +23
+   * - ss_hot
+     - 1.69
+     - -4.23 to +3.61
+     - -2 to +13
+   * - ss_cold
+     - 1.62, over 39 samples
+     - -4.00 to +3.22
+     - -8 to +16
    * - ff_cold
-     - 2.79
-     - -14 to 23
+     - 1.87
+     - -4.48 to +4.07
+     - -16 to +8
    * - ff_hot
-     - 2.73
-     - 0 to 188
+     - 1.87
+     - -4.43 to +4.50
+     - -8 to +8
    * - sf
-     - 2.71
-     - 125 to 469
+     - 1.73
+     - -4.11 to +3.77
+     - -8 to +10
    * - fs
-     - 2.99
-     - -77 to 188
+     - 2.05
+     - -5.32 to +4.39
+     - -23 to +16
    * - tt_1v2
-     - 2.81
-     - -12 to 16
-   * - ss_hot, ss_cold
-     - void in every sample, undecided probes at intervals wider than 1 mV
-     -
+     - 1.88
+     - -4.62 to +4.41
+     - -16 to +8
 
-The offset search ends on an undecided probe once its intervals are narrower than 1 mV, and the extracted cell at tt leaves probes within about 0.1 mV of its trip point undecided at the end of the clock-high time. It therefore does not resolve one correction LSB within 0.9 ns at the 1.08 V corners, and the rows decision_time and kickback stay in ``signoff/pending``.
+At ss_cold, sample 16 is void. Two of its probes within 1 mV of its trip point stayed undecided at the end of the clock-high time, and the bench ends a search on a second undecided probe only once its interval is narrower than 1 mV. signoff therefore reports the row as not measured at ss_cold, and the sigma of the other 39 samples above comes from their logs. The sample shows that with mismatch an input below 1 mV can take longer than the clock-high time at ss_cold, which comp_delay, without mismatch, does not see. At ss_hot the searches of some samples ended on undecided probes, with a resolution of up to 0.25 mV.
+
+The offset sigma meets the row's 3 mV at every corner and the design target of 2 mV at all but fs. With the input pair at 0.3 um, ``signoff run signoff/residue_amp_short.toml`` on the tree of commit 1427ef3 gave 2.32 mV at tt.
+
+Input capacitance
+-----------------
+
+The input pair's gates load the virtual ground. The plan takes beta as about 0.17 (design review R4), which with four MDAC units of 60.5 fF leaves about 110 fF on each side of the virtual ground for the op-amp's input pair (about 60 fF), the comparator and the wiring. The extracted cell alone adds 68 to 77 fF, 71 fF at tt, of which 14 fF is its own input wiring. With the op-amp's 60 fF and no other wiring, beta falls to about 0.162, so the correction LSB at the virtual ground shrinks by about 6 %, the comparator's offset and noise at the stage input grow by as much, and the op-amp's closed-loop bandwidth falls by as much. The residue rows of the top cell will show whether that margin holds. A narrower or shorter input pair gives back capacitance for offset.
+
+Stage noise
+-----------
+
+Design review R9 gives the stage noise as kT/C, the comparator's noise over 4 beta and the DA quantization. With the extracted cell's 284 uV at tt and a beta of 0.17, the comparator contributes 418 uV at the stage input, against 186 uV of kT/C and 90 uV of quantization, so the stage noise is about 466 uV rms, against the plan's 313 uV at the paper's 160 uV. The first stage's gain of about 3.3 at the moment the latch takes over leaves the noise of the latch large at the input, and the bench leaves that noise out, so the real figure is higher.
 
 Sizing
 ------
 
-Probes of the schematic while sizing showed one trade. Wider hold devices, a weaker latch tail or a narrower first-stage tail raise the first stage's gain before the latch takes over and lower the offset, and each slows the decision. A wider input pair lowers the pair's own offset, but its larger drain and gate-drain capacitance let the comparator's kickback on a floating source turn over a 0.2 mV decision at ss_hot and ss_cold. A second stage in the manner of a StrongARM, fed from DP and DN, lowered the offset and the current and took over 1 ns at ss_cold, because both outputs fall together before they part. None of these probes is a committed bench, and their figures are not quoted here.
+Probes of the schematic and of the drawn cell while sizing showed these trades. None of them is a committed bench, and their figures are not quoted here.
+
+- The offset comes mostly from the latch's nMOS pair M8 and M9 and from the hold devices, whose mismatch reaches the input divided by the first stage's gain of about 3. Anything that lets the latch act earlier, such as a stronger latch tail, narrower hold devices or a shorter M8 and M9, speeds the decision and raises the offset.
+- A wider input pair at the same tail current raises the pair's gm / ID and so the first stage's gain, which lowers the offset without slowing the decision. The 0.3 um length that the pair had at commit 1427ef3 gave about the same offset with more gate capacitance.
+- The pMOS half of the latch adds almost nothing to the offset, and at the minimum length it pulls the outputs apart sooner from the common level of about 0.5 V where both halves are weak at ss_hot.
+- At ss_hot the wiring of LP and LN sets most of the extracted decision time. Rows that held both devices of a cross-coupled pair coupled LP to LN several times more than rows of one device each, and an LP column beside the XP column coupled the buffer's input to its output, where the buffer's gain multiplies the coupling.
+- A second stage in the manner of a StrongARM, fed from DP and DN, and nMOS devices driven by DP and DN that pull LP and LN down were each slower at ss_cold or ss_hot.
 
 What is not done
 ----------------
 
-- The rows decision_time and kickback fail on the drawn cell at tt, ss_hot, ss_cold and ff_hot and stay in ``signoff/pending``. The latch and first-stage nodes need about a third of their present wiring, in a floorplan of their own rather than a stack of groups, and the circuit a margin at ss_hot that the schematic's 0.72 ns does not leave.
-- The offset sigma, 2.75 mV extracted and 2.65 mV on the schematic, meets the row but not the design target of 2 mV.
-- The stretch row comparator_noise is missed by a factor of about three on the schematic and is not measured on the drawn cell, whose noise bench voids.
-- At ss_hot and ss_cold the extracted offset runs void, and one extracted offset run takes 37 s against its budget of 2 s.
+- The stretch row comparator_noise is missed at every corner, by a factor of 1.5 to 2.0 on the drawn cell.
+- The inputs load the virtual ground with about 71 fF each, which lowers beta below the plan's 0.17 (see Input capacitance).
+- The offset sigma is 2.05 mV at fs, just above the design target of 2 mV, and one sample at ss_cold gives no offset (see Offset).
+- One extracted offset run takes about 41 s against its budget of 2 s.

@@ -34,7 +34,7 @@ Findings on the first plan
      - The feedback factor is nearer 0.17 than 0.2 once the input pair, comparator and wiring load the virtual ground, and the correction range shrinks at the bcs corner.
      - risks the residue rows
      - Take beta as 0.17 everywhere, an LSB of 1.25 mV at typical capacitance and a comparator designed for 2 mV of offset sigma.
-     - The extracted ``cdac_da`` has an LSB of 1.266 mV at tt and a range of plus or minus 147.7 mV at bcs (``doc/cdac_da.rst``). The drawn comparator's offset sigma is 2.75 mV over 40 samples at tt, within the row's 3 mV but above the 2 mV design target (``doc/comparator.rst``). The da_range row waits for the top cell.
+     - The extracted ``cdac_da`` has an LSB of 1.266 mV at tt and a range of plus or minus 147.7 mV at bcs (``doc/cdac_da.rst``). The drawn comparator's offset sigma is 1.85 mV over 40 extracted samples at tt and at most 2.05 mV (fs) over the full form's corners, and its inputs add about 71 fF each to the virtual ground, which lowers beta to about 0.162 before the top cell's wiring (``doc/comparator.rst``). The da_range row waits for the top cell.
    * - R5
      - An ideal SA already spreads the final virtual-ground values over most of one LSB, so a one-LSB spread leaves no room, and a toggle that steps the wrong way passes everything.
      - blocks the residue rows
@@ -59,7 +59,7 @@ Findings on the first plan
      - The noise budget leaves out the DA comparator, whose noise reaches the stage input divided by four times beta.
      - costs time
      - Give the stage noise as kT/C, comparator noise over 4 beta and the DA quantization together.
-     - The stage-noise line of ``doc/comparator.rst``: with the schematic comparator's 498 uV at tt the stage noise is about 761 uV rms, against the plan's 313 uV. The stretch row comparator_noise is missed, and the drawn comparator's noise is not measured yet.
+     - The stage-noise line of ``doc/comparator.rst``: with the extracted comparator's 284 uV at tt the stage noise is about 466 uV rms, against the plan's 313 uV. The stretch row comparator_noise is missed at every corner.
 
 Cases of the second reading
 ---------------------------
@@ -82,7 +82,7 @@ Cases of the second reading
      - A StrongARM comparator with a pMOS input pair never decides 0.2 mV within the clock-high time at ss_cold and 1.08 V, because only its nMOS cross-coupled pair regenerates and it has barely more gate voltage than threshold there.
      - blocks the decision_time row
      - A double-tail latch-type comparator with a pMOS input stage and an nMOS-tailed latch whose outputs start at VDD, a CLKC high time of 1.0 ns, and the project row decision_time of at most 0.9 ns at every corner.
-     - ``comp_delay`` on the schematic of ``comparator``: 0.35 to 0.72 ns at all ten corners, 0.623 ns at ss_cold (``doc/comparator.rst``). The drawn cell decides in 0.784 ns at tt_1v2 and not within the clock-high time at the other corners of the short form, so the row is open in ``signoff/pending``.
+     - ``comp_delay`` on the extracted ``comparator``: 0.37 to 0.81 ns at all ten corners of the full form, 0.807 ns at ss_hot and 0.749 ns at ss_cold (``doc/comparator.rst``). The row holds in CI's short form.
 
 Findings on the revised plan
 ----------------------------
