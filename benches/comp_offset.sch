@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {comp_offset: input-referred offset and hysteresis of the comparator, by two bisections at the VCMI common mode} -400 -700 0 0 0.5 0.5 {}
-T {Each step is one transient of four decisions. CLKC has a period of 2 ns, is high for 1 ns and rises first at 0.2 ns, with 30 ps edges.} -400 -640 0 0 0.3 0.3 {}
-T {INP - INN is -force, then below, then +force, then above, and changes 300 ps after each fall of CLKC. The decisions on below and above each follow a forced one.} -400 -610 0 0 0.3 0.3 {}
-T {trip_up_v follows a low decision and trip_down_v a high one. offset_v is their mean, hysteresis_v their difference and resolution_v the wider final interval.} -400 -580 0 0 0.3 0.3 {}
+T {comp_offset: input-referred offset and hysteresis of the comparator, by two searches at the VCMI common mode in one transient} -400 -700 0 0 0.5 0.5 {}
+T {CLKC has a period of 2 ns, is high for 1 ns and rises first at 0.2 ns, with 30 ps edges. The transient pauses before each fall to read the decision and set the next probe.} -400 -640 0 0 0.3 0.3 {}
+T {A probe after a low decision serves the search on trip_up, and one after a high decision the search on trip_down. Each search borrows the other's bounds to place its probes.} -400 -610 0 0 0.3 0.3 {}
+T {offset_v is the mean of trip_up_v and trip_down_v, hysteresis_v their difference and resolution_v the wider final interval between a search's own decisions.} -400 -580 0 0 0.3 0.3 {}
 C {blocks/comparator/comparator.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -180 -160 0 0 {name=l2 lab=INN}
@@ -25,171 +25,273 @@ C {lab_pin.sym} -300 -270 0 0 {name=l11 lab=0}
 C {vsource.sym} -200 -300 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.2n 30p 30p 0.97n 2n)"}
 C {lab_pin.sym} -200 -330 0 0 {name=l12 lab=CLKC}
 C {lab_pin.sym} -200 -270 0 0 {name=l13 lab=0}
-C {vsource.sym} -700 500 0 0 {name=Vinp value="pwl(0 \{vcmi - force / 2\} 1.5n \{vcmi - force / 2\} 1.53n \{vcmi + below / 2\} 3.5n \{vcmi + below / 2\} 3.53n \{vcmi + force / 2\} 5.5n \{vcmi + force / 2\} 5.53n \{vcmi + above / 2\})"}
-C {lab_pin.sym} -700 470 0 0 {name=l14 lab=INP}
+C {vsource.sym} -700 500 0 0 {name=Vsetting value="dc 0"}
+C {lab_pin.sym} -700 470 0 0 {name=l14 lab=SETTING}
 C {lab_pin.sym} -700 530 0 0 {name=l15 lab=0}
-C {vsource.sym} -600 500 0 0 {name=Vinn value="pwl(0 \{vcmi + force / 2\} 1.5n \{vcmi + force / 2\} 1.53n \{vcmi - below / 2\} 3.5n \{vcmi - below / 2\} 3.53n \{vcmi - force / 2\} 5.5n \{vcmi - force / 2\} 5.53n \{vcmi - above / 2\})"}
-C {lab_pin.sym} -600 470 0 0 {name=l16 lab=INN}
-C {lab_pin.sym} -600 530 0 0 {name=l17 lab=0}
+C {res.sym} -600 400 1 0 {name=Rsetting value=1k m=1}
+C {lab_pin.sym} -630 400 0 0 {name=l16 lab=SETTING}
+C {lab_pin.sym} -570 400 0 1 {name=l17 lab=DIFFERENCE}
+C {capa.sym} -500 500 0 0 {name=Csetting value=30f m=1}
+C {lab_pin.sym} -500 470 0 0 {name=l18 lab=DIFFERENCE}
+C {lab_pin.sym} -500 530 0 0 {name=l19 lab=0}
+C {bsource.sym} -400 500 0 0 {name=Binp VAR=V FUNC="vcmi + v(DIFFERENCE) / 2" m=1}
+C {lab_pin.sym} -400 470 0 0 {name=l20 lab=INP}
+C {lab_pin.sym} -400 530 0 0 {name=l21 lab=0}
+C {bsource.sym} -300 500 0 0 {name=Binn VAR=V FUNC="vcmi - v(DIFFERENCE) / 2" m=1}
+C {lab_pin.sym} -300 470 0 0 {name=l22 lab=INN}
+C {lab_pin.sym} -300 530 0 0 {name=l23 lab=0}
 C {code_shown.sym} 600 -700 0 0 {name=DRIVE only_toplevel=true value="
 * Input common mode at the virtual ground
 .param vcmi = 0.3
 
-* Differential inputs
-* force sets the previous decision, low before below and high before above. Keep it at twice the search
-* range, so that it holds for any trip point that the search can report. The control section moves below
-* and above by alterparam.
-.param force = 32m
-.param below = 0
-.param above = 0
+* Differential input
+* The control section sets each probe on Vsetting while the transient pauses. Rsetting and Csetting turn
+* the step into an edge of 30 ps time constant, which settles long before the next rising edge of CLKC.
 "}
 C {code_shown.sym} 600 -400 0 0 {name=MEASURE only_toplevel=true value="
 .control
 * Search settings
-* Create every vector of the search before the first analysis. It then lives in the const plot, and each
-* step's plot reads and updates it.
+* A search ends once its trip point lies in an interval no wider than resolution between two of its own
+* decisions, or no wider than its undecided probes and resolution. allowance bounds the hysteresis that one
+* search assumes of the other when it borrows bounds, band bounds the span of undecided probes, and most
+* bounds the decisions of a run.
 let range = 16m
-let steps = 12
+let force = 32m
+let resolution = 62.5u
+let allowance = 0.1m
 let band = 1m
-let wide = 0
-let low = 0 * vector(2) - range
-let high = 0 * vector(2) + range
-let probe = 0 * vector(2)
-let probe_below = 0
-let probe_above = 0
-let decision = vector(4)
-let supply = 0
-let read = 0
-let index = 0
-let step = 0
-let retry = 0
-let stop = 0
+let most = 60
+let first = -1
+
+* Search state
+* Entry 0 is the search on trip_up, which probes after a low decision, and entry 1 the search on trip_down,
+* which probes after a high one. own_low and own_high hold each search's own decisions. The borrowed bounds
+* hold the other search's decisions widened by allowance, and only steer the probes. undecided counts each
+* search's undecided probes, and undecided_low and undecided_high hold their span.
+let own_low = 0 * vector(2) - range
+let own_high = 0 * vector(2) + range
+let borrowed_low = 0 * vector(2) - range
+let borrowed_high = 0 * vector(2) + range
+let borrowing = 1
+let undecided = 0 * vector(2)
+let undecided_low = 0 * vector(2)
+let undecided_high = 0 * vector(2)
+let done = 0 * vector(2)
+let lower = 0 * vector(2)
+let upper = 0 * vector(2)
+let search = -1
+let other = 0
+let wanted = first
+let probe = first * force
+let decision = 0
+let previous = 0
+let count = 0
 let void = 0
+let fall = 1.199n
+let stamp = 0
+let last = 0
+let supply = 0
+let width = 0
+let narrow = 0
+let bracketed = 0
 
-* Bisection
-* Entry 0 of low, high and probe is the search on below, which follows a low decision, and entry 1 the
-* search on above, which follows a high one. Each step halves both intervals, unless a probe had to move.
-while step lt steps
-  if retry eq 0
-    let probe = (low + high) / 2
-  end
-  let probe_below = probe[0]
-  let probe_above = probe[1]
-  alterparam below = $&probe_below
-  alterparam above = $&probe_above
-  reset
-
-  * Tighten reltol to 1e-4 after each reset, which drops the options set before it. At the default of
-  * 1e-3 the trip points of a mismatch sample moved by up to 0.6 mV with tstep, and its two searches
-  * parted by 0.7 mV.
-  * Integrate by Gear's method. With the trapezoidal rule one extracted mismatch sample at tt (seed 13) stopped
-  * on a time step too small at DN, which voided it.
-  option reltol=1e-4 method=gear
-
-  * Four decisions
-  * Drop the previous step's plot first, so that a transient that makes no plot leaves no time vector for
-  * the reads. Keep tstep coarse. The breakpoints of the sources place the edges, and the step control
-  * finds the decisions between them.
-  destroy all
-  tran 200p 7.2n
+* Decisions
+* The transient pauses just before each fall of CLKC, which is a breakpoint of the clock, so that the
+* decision is read while CLKC is still high. The next probe then follows through the input filter during
+* the reset. Keep tstep coarse, and let the step control find the decisions. Where the operating point
+* needed gmin stepping, ngspice reports the first pause with the message that the direct solution left,
+* "Too many iterations without convergence". The transient has not failed then.
+option reltol=1e-4 method=gear
+alter vsetting dc = $&probe
+stop when time > $&fall
+tran 200p 122n 0 200p
+while count lt most
 
   * Void the run on a transient that stopped early
-  * An aborted transient leaves a plot that ends at the failure, and the reads below would take its last
-  * point for every later decision.
-  let stop = time[length(time) - 1]
-  if stop lt 7.199n
+  let last = length(time) - 1
+  let stamp = time[last]
+  if stamp lt fall
     let void = 4
     break
   end
 
-  * Read the decisions
-  * Take the last time point up to each fall of CLKC, which is a breakpoint of the clock, so that no
-  * interpolation runs into the fall. A decision is 1 for COMPP high, -1 for COMPN high and 0 otherwise.
+  * Read the decision
+  * 1 for COMPP high, -1 for COMPN high and 0 otherwise.
   let supply = v(vdd)[0]
-  let read = 0
-  while read lt 4
-    let index = floor(mean(time le (1.2n + 2n * read + 1p)) * length(time) + 0.5) - 1
-    let decision[read] = (v(compp)[index] gt 0.75 * supply) * (v(compn)[index] lt 0.25 * supply) - (v(compn)[index] gt 0.75 * supply) * (v(compp)[index] lt 0.25 * supply)
-    let read = read + 1
-  end
-  echo comp_offset: step $&step probes $&probe_below V and $&probe_above V with decisions $&decision
+  let decision = (v(compp)[last] gt 0.75 * supply) * (v(compn)[last] lt 0.25 * supply) - (v(compn)[last] gt 0.75 * supply) * (v(compp)[last] lt 0.25 * supply)
+  let count = count + 1
+  echo comp_offset: decision $&count for search $&search at $&probe V is $&decision
 
-  * Void the run on a forced decision that failed
-  if decision[0] eq 0 or decision[2] eq 0
-    let void = 1
-    break
-  end
-  if decision[0] ne -1 or decision[2] ne 1
-    let void = 2
-    break
-  end
-
-  * Repeat a step with an undecided probe once
-  * A probe within a few microvolts of the trip point can leave the latch unresolved at the end of the
-  * high phase, and the SR latch then shows both outputs low. Move such a probe by a quarter of its
-  * interval and repeat the step. A second undecided probe ends the search once both intervals are narrower
-  * than band, since the trip points then lie within them, and voids the run otherwise.
-  if decision[1] eq 0 or decision[3] eq 0
-    if retry gt 0
-      let wide = vecmax(high - low)
-      if wide lt band
-        echo comp_offset: step $&step leaves a probe undecided within intervals of $&wide V, which ends the search
-        break
-      end
-      let void = 1
+  * Check a forced decision
+  if search lt 0
+    if decision ne wanted
+      let void = 2
       break
     end
-    let retry = 1
-    echo comp_offset: step $&step repeats with each undecided probe moved by a quarter of its interval
-    let probe[0] = probe[0] + (decision[1] eq 0) * (high[0] - low[0]) / 4
-    let probe[1] = probe[1] + (decision[3] eq 0) * (high[1] - low[1]) / 4
-  else
-
-    * Narrow both intervals to the side of the trip point
-    if decision[1] gt 0
-      let high[0] = probe[0]
-    else
-      let low[0] = probe[0]
-    end
-    if decision[3] gt 0
-      let high[1] = probe[1]
-    else
-      let low[1] = probe[1]
-    end
-    let retry = 0
-    let step = step + 1
   end
+
+  * Narrow the search and the other's borrowed bounds
+  if search ge 0
+    let other = 1 - search
+    if decision gt 0
+      if probe lt own_high[search]
+        let own_high[search] = probe
+      end
+      if (borrowing gt 0) and (probe + allowance lt borrowed_high[other])
+        let borrowed_high[other] = probe + allowance
+      end
+    end
+    if decision lt 0
+      if probe gt own_low[search]
+        let own_low[search] = probe
+      end
+      if (borrowing gt 0) and (probe - allowance gt borrowed_low[other])
+        let borrowed_low[other] = probe - allowance
+      end
+    end
+
+    * Widen the span of undecided probes
+    * An undecided probe lies within the comparator's metastable window about the trip point, so it
+    * narrows no interval. The search then closes in on the span from both sides.
+    if decision eq 0
+      if (undecided[search] eq 0) or (probe lt undecided_low[search])
+        let undecided_low[search] = probe
+      end
+      if (undecided[search] eq 0) or (probe gt undecided_high[search])
+        let undecided_high[search] = probe
+      end
+      let undecided[search] = undecided[search] + 1
+      if undecided_high[search] - undecided_low[search] gt band * 1.001
+        let void = 1
+        break
+      end
+    end
+
+    * Void the run on decisions that contradict each other
+    if own_low[search] ge own_high[search]
+      let void = 6
+      break
+    end
+  end
+
+  * Stop borrowing once a borrowed bound proves wrong
+  * A hysteresis beyond allowance leaves a borrowed bound outside the search's own.
+  if borrowing gt 0
+    if (borrowed_low[0] ge own_high[0]) or (borrowed_high[0] le own_low[0]) or (borrowed_low[1] ge own_high[1]) or (borrowed_high[1] le own_low[1])
+      let borrowing = 0
+      echo comp_offset: a borrowed bound lies outside a search's own decisions, so the searches stop borrowing
+    end
+  end
+
+  * Working interval and end of each search
+  * A search ends when both ends of its working interval are its own decisions and it is no wider than
+  * resolution, or no further than half of it from each end of the span of undecided probes.
+  let other = 0
+  while other lt 2
+    let lower[other] = own_low[other]
+    let upper[other] = own_high[other]
+    if borrowing gt 0
+      if borrowed_low[other] gt lower[other]
+        let lower[other] = borrowed_low[other]
+      end
+      if borrowed_high[other] lt upper[other]
+        let upper[other] = borrowed_high[other]
+      end
+    end
+    let width = upper[other] - lower[other]
+    let narrow = width le resolution * 1.001
+    let bracketed = (undecided[other] gt 0) * (undecided_low[other] - lower[other] le resolution * 0.5001) * (upper[other] - undecided_high[other] le resolution * 0.5001)
+    let done[other] = ((narrow + bracketed) gt 0) * (lower[other] le own_low[other]) * (upper[other] ge own_high[other])
+    let other = other + 1
+  end
+  if (done[0] gt 0) and (done[1] gt 0)
+    break
+  end
+
+  * Choose the next probe
+  * A decision leaves the comparator in its state, so the next probe serves the search of that state. A
+  * forced decision sets the state of an unfinished search after an undecided probe or a finished search.
+  let previous = decision
+  let search = -1
+  if (previous lt 0) and (done[0] eq 0)
+    let search = 0
+  end
+  if (previous gt 0) and (done[1] eq 0)
+    let search = 1
+  end
+  if search lt 0
+    let wanted = 1 - 2 * (done[0] eq 0)
+    let probe = wanted * force
+  else
+    let width = upper[search] - lower[search]
+    let narrow = width le resolution * 1.001
+    let bracketed = (undecided[search] gt 0) * (undecided_low[search] - lower[search] le resolution * 0.5001) * (upper[search] - undecided_high[search] le resolution * 0.5001)
+    if (narrow + bracketed) gt 0
+      let probe = upper[search]
+      if lower[search] gt own_low[search]
+        let probe = lower[search]
+      end
+    else
+      let probe = (lower[search] + upper[search]) / 2
+      if undecided[search] gt 0
+        let probe = (undecided_high[search] + upper[search]) / 2
+        if undecided_low[search] - lower[search] gt resolution * 0.5001
+          let probe = (lower[search] + undecided_low[search]) / 2
+        end
+      end
+    end
+  end
+
+  * Next decision
+  alter vsetting dc = $&probe
+  delete all
+  let fall = fall + 2n
+  stop when time > $&fall
+  resume
+end
+
+* Void the run on a search that did not end
+if (void eq 0) and ((done[0] eq 0) or (done[1] eq 0))
+  let void = 5
 end
 
 * Void the run on a trip point outside the range
 * An interval that kept an end of the range holds no crossing, and its midpoint would be a number that
 * the search never found.
 if void eq 0
-  if vecmin(low) le -range or vecmax(high) ge range
+  if (vecmin(own_low) le -range) or (vecmax(own_high) ge range)
     let void = 3
   end
 end
 
 * Print the figures, or void the run
 if void eq 4
-  echo Error: comp_offset: the transient of step $&step stopped at $&stop s and voids the run
+  let count = count + 1
+  echo Error: comp_offset: the transient stopped at $&stamp s before decision $&count and voids the run
 end
 if void eq 1
-  echo Error: comp_offset: step $&step left COMPP and COMPN undecided at the end of a clock-high phase and voids the run
+  echo Error: comp_offset: probes stayed undecided over more than $&band V about a trip point and void the run
 end
 if void eq 2
-  echo Error: comp_offset: step $&step did not take a forced state and voids the run
+  echo Error: comp_offset: decision $&count did not take a forced state and voids the run
 end
 if void eq 3
   echo Error: comp_offset: a trip point lies outside the search range of plus or minus $&range V and voids the run
 end
+if void eq 5
+  echo Error: comp_offset: the searches did not end within $&most decisions and void the run
+end
+if void eq 6
+  echo Error: comp_offset: decision $&count contradicts an earlier one of its search and voids the run
+end
 if void eq 0
-  let trip = (low + high) / 2
+  let trip = (own_low + own_high) / 2
   let trip_up_v = trip[0]
   let trip_down_v = trip[1]
   let offset_v = mean(trip)
   let hysteresis_v = trip_up_v - trip_down_v
-  let resolution_v = vecmax(high - low)
+  let resolution_v = vecmax(own_high - own_low)
+  echo comp_offset: both searches ended after $&count decisions
   print offset_v hysteresis_v resolution_v
   print trip_up_v trip_down_v
 end

@@ -8,8 +8,9 @@ import subprocess
 import time
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+# ngspice reports a pause of the transient as "simulation interrupted", and a failure as "interrupted due to error"
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|aborted|failed!|no such vector|could not find"
-                   r"|too (many|few) parameters|interrupted")
+                   r"|too (many|few) parameters|interrupted due to error")
 
 
 class BenchError(Exception):

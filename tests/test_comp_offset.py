@@ -16,31 +16,50 @@ BENCH = "comp_offset"
 # Bench supply, as signoff sets it at the tt corner
 VDD = 1.08
 
-# Agreement with the planted values, in volts
-TOLERANCE_V = 0.1e-3
-
 # Planted stand-ins as (offset, hysteresis), in volts
 # The hysteresis stand-in trips 0.5 mV above its centre after a low decision and 0.5 mV below it after a high one.
-# The metastable one leaves both outputs low at 2 mV exactly, which the bench probes at its fourth step.
 PLANTED = {
     "ideal": (0.0, 0.0),
     "offset_plus": (2e-3, 0.0),
     "offset_minus": (-2e-3, 0.0),
     "hysteresis": (0.7e-3, 1e-3),
-    "metastable": (2e-3, 0.0),
+    "offset_near_range": (15.5e-3, 0.0),
 }
+
+# Stand-ins undecided within a window of their trip points that spans less than the band, as (trip point, window)
+BANDED = {"band_inside": (2.3e-3, 0.1e-3), "band_near": (2.3e-3, 0.45e-3)}
+
+# Stand-ins undecided within 0.15 mV of their trip points, and how near the offset must read, in volts
+UNDECIDED = {"undecided_minus": -4.4e-3, "undecided_plus": 4.4e-3}
+UNDECIDED_TOLERANCE_V = 0.2e-3
 
 # Stand-ins that must void the run, with the words of the bench's error line
 VOIDED = {
-    "never_decides": "undecided",
-    "slow": "undecided",
-    "band_outside": "undecided",
+    "never_decides": "did not take a forced state",
+    "slow": "undecided over more than",
+    "band_outside": "undecided over more than",
+    "band_past": "undecided over more than",
+    "undecided_wide": "undecided over more than",
     "offset_outside": "outside the search range",
+    "offset_past_range": "outside the search range",
+    "broken_transient": "transient stopped at",
 }
 
-# Search band, as benches/comp_offset.sch sets it: a second undecided probe ends the search once both
-# intervals are narrower
+# Search settings, as benches/comp_offset.sch sets them: the widest final interval of a search without undecided
+# probes, and the widest span of undecided probes
+RESOLUTION_V = 62.5e-6
 BAND_V = 1e-3
+
+# Order of the searches, as the line of benches/comp_offset.sch that forces the first decision low
+FIRST_LOW = "let first = -1"
+FIRST_HIGH = "let first = 1"
+
+# Decision limit, as the line of benches/comp_offset.sch that sets it, and a lower one for a copy of the deck
+MOST = "let most = 60"
+FEW = "let most = 10"
+
+# Bench log lines
+DECISION = re.compile(r"(?m)^comp_offset: decision (\d+) for search (-?\d+) at (\S+) V is (-?\d+)$")
 
 # Longest make or ngspice run, in seconds
 TIMEOUT = 30
@@ -70,29 +89,42 @@ def deck():
     body, cell = split_deck(path.read_text(), "comparator", path)
     ports = subcircuit_ports(cell, "comparator", f"{BENCH}.spice")
     assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{BENCH}.spice has no xdut of comparator"
-    assert re.search(r"(?im)^\s*alterparam\s", body), f"{BENCH}.spice moves no input by alterparam"
+    assert re.search(r"(?im)^\s*alter\s+vsetting\s+dc\b", body), f"{BENCH}.spice sets no probe on Vsetting"
+    assert re.search(r"(?im)^\s*stop\s+when\s+time\b", body), f"{BENCH}.spice never pauses its transient"
+    assert body.count(FIRST_LOW) == 1, f"{BENCH}.spice does not force its first decision low in one line"
+    assert body.count(MOST) == 1, f"{BENCH}.spice does not set its decision limit in one line"
     print(f"{BENCH}: {BENCH}.spice without its comparator, whose ports are {' '.join(ports)}")
     return Deck(body, ports)
 
 
-def write_deck(folder, stand_in, deck):
+def write_deck(folder, stand_in, body):
     """A run folder with the bench deck on the stand-in, and a start-up file of its own."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {BENCH} cross-check, {stand_in.stem}", f".param vdd={VDD}", f'.include "{stand_in}"', deck.body]
+    lines = [f"* {BENCH} cross-check, {stand_in.stem}", f".param vdd={VDD}", f'.include "{stand_in}"', body]
     (folder / "deck.sp").write_text("\n".join(lines))
 
     # Start-up file
-    # Give ngspice a .spiceinit in the run folder, so that a personal one can't change how it reads the deck.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # Give ngspice a .spiceinit in the run folder, so that a personal one can't change how it reads the deck, and
+    # print ten digits as signoff has ngspice do, since the planted values are checked to within nanovolts.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
 
 
-def simulate(deck, case, folder):
-    """What ngspice printed for the bench on the stand-in tests/cases/comp_offset/CASE.spice."""
+def simulate(deck, case, folder, first_high=False, few=False):
+    """What ngspice printed for the bench on the stand-in tests/cases/comp_offset/CASE.spice. With first_high, a copy
+    of the deck forces its first decision high, so that the searches start in the other order, and with few a copy
+    allows only 10 decisions."""
     stand_in = CASES / f"{case}.spice"
     check_ports(subcircuit_ports(stand_in.read_text(), "comparator", stand_in.name), deck.ports, "comparator",
                 stand_in.name)
-    write_deck(folder, stand_in, deck)
+    body = deck.body.replace(FIRST_LOW, FIRST_HIGH) if first_high else deck.body
+    body = body.replace(MOST, FEW) if few else body
+    write_deck(folder, stand_in, body)
     return run_ngspice(folder, TIMEOUT)
+
+
+def decisions(output):
+    """(search, probe, decision) of each decision that the bench logged, in order."""
+    return [(int(match[2]), float(match[3]), int(match[4])) for match in DECISION.finditer(output)]
 
 
 def planted_parameter(case, name):
@@ -123,10 +155,10 @@ def test_ideal_offset(ideal_output):
     print(f"  offset_v {millivolts(offset)}, hysteresis_v {millivolts(hysteresis)}, "
           f"resolution_v {resolution * 1e6:.2f} uV")
 
-    # Compare with zero, and with the resolution of 12 halvings of 32 mV
-    assert abs(offset) < TOLERANCE_V, f"ideal: offset_v is {millivolts(offset)}, not near 0"
-    assert abs(hysteresis) < TOLERANCE_V, f"ideal: hysteresis_v is {millivolts(hysteresis)}, not near 0"
-    assert 0 < resolution <= 32e-3 / 2 ** 12 * 1.001, f"ideal: resolution_v is {resolution:.3g} V, not 32 mV / 4096"
+    # Compare with zero, within the resolution that the bench reports and sets
+    assert 0 < resolution <= RESOLUTION_V * 1.001, f"ideal: resolution_v is {resolution:.3g} V, over {RESOLUTION_V} V"
+    assert abs(offset) <= resolution / 2, f"ideal: offset_v is {millivolts(offset)}, not within half the resolution"
+    assert abs(hysteresis) <= resolution, f"ideal: hysteresis_v is {millivolts(hysteresis)}, not within the resolution"
 
 
 # Planted offsets and hysteresis
@@ -143,40 +175,85 @@ def test_planted_offset(deck, tmp_path, case):
             f"{case}.spice does not plant a hysteresis of {millivolts(hysteresis)}"
 
     # Compare the figures with the planted values
+    # Each trip point lies within half the resolution of its interval's midpoint, so the offset does too, and the
+    # hysteresis within the resolution.
     figures = read_figures(simulate(deck, case, tmp_path))
     reported = {name: figure(figures, name, case)
-                for name in ("offset_v", "hysteresis_v", "trip_up_v", "trip_down_v")}
+                for name in ("offset_v", "hysteresis_v", "trip_up_v", "trip_down_v", "resolution_v")}
+    resolution = reported.pop("resolution_v")
     expected = {"offset_v": offset, "hysteresis_v": hysteresis, "trip_up_v": offset + hysteresis / 2,
                 "trip_down_v": offset - hysteresis / 2}
+    allowed = {"offset_v": resolution / 2, "hysteresis_v": resolution, "trip_up_v": resolution / 2,
+               "trip_down_v": resolution / 2}
+    print(f"  resolution_v {resolution * 1e6:.2f} uV")
     for name, value in reported.items():
         print(f"  {name} {millivolts(value)}, {(value - expected[name]) * 1e6:+.1f} uV from the planted value")
+    assert 0 < resolution <= RESOLUTION_V * 1.001, f"{case}: resolution_v {resolution:.3g} V is over {RESOLUTION_V} V"
     for name, value in reported.items():
-        assert abs(value - expected[name]) < TOLERANCE_V, \
+        assert abs(value - expected[name]) <= allowed[name] + 1e-9, \
             f"{case}: {name} {millivolts(value)} against {millivolts(expected[name])} planted"
 
 
-def test_metastable_probe_is_repeated(deck, tmp_path):
-    print(f"{BENCH}: metastable, undecided at 2 mV exactly, must repeat that step once and not void the run")
-    output = simulate(deck, "metastable", tmp_path)
-    repeats = re.findall(r"(?im)^comp_offset: step (\d+) repeats\b", output)
-    print(f"  repeated steps: {', '.join(repeats) or 'none'}")
-    assert repeats == ["3"], f"metastable: the bench repeated steps {repeats or 'none'}, not step 3 alone"
+# Undecided probes
+@pytest.mark.parametrize("first_high", [False, True], ids=["first low", "first high"])
+@pytest.mark.parametrize("case", UNDECIDED)
+def test_undecided_probes_are_bracketed(deck, tmp_path, case, first_high):
+    planted = UNDECIDED[case]
+    print(f"{BENCH}: {case}, undecided within 0.15 mV of {millivolts(planted)}, first decision forced "
+          f"{'high' if first_high else 'low'}")
+    output = simulate(deck, case, tmp_path, first_high)
+
+    # Check that the first decision took the forced state
+    logged = decisions(output)
+    assert logged and logged[0][0] == -1 and logged[0][2] == (1 if first_high else -1), \
+        f"{case}: the first decision was not forced {'high' if first_high else 'low'}"
+
+    # Check that undecided probes lay on both sides of the trip point
+    undecided = [(search, probe) for search, probe, decision in logged if decision == 0 and search >= 0]
+    below = [probe for _, probe in undecided if probe < planted]
+    above = [probe for _, probe in undecided if probe > planted]
+    print(f"  {len(logged)} decisions, the first undecided one in search {undecided[0][0] if undecided else 'none'}, "
+          f"{len(below)} undecided below and {len(above)} above the trip point")
+    assert below and above, f"{case}: the bench left no undecided probe on one side of the trip point"
+
+    # Compare the offset with the planted one
+    figures = read_figures(output)
+    offset = figure(figures, "offset_v", case)
+    resolution = figure(figures, "resolution_v", case)
+    print(f"  offset_v {millivolts(offset)}, resolution_v {millivolts(resolution)}")
+    assert abs(offset - planted) <= UNDECIDED_TOLERANCE_V, \
+        f"{case}: offset_v {millivolts(offset)} is not within 0.2 mV of {millivolts(planted)}"
+    assert resolution <= BAND_V + RESOLUTION_V, f"{case}: resolution_v {millivolts(resolution)} is over the band"
+    assert abs(offset - planted) <= resolution / 2, f"{case}: offset_v {millivolts(offset)} reports a resolution " \
+        f"of {millivolts(resolution)} that does not hold the planted trip point"
 
 
-def test_undecided_band_ends_the_search(deck, tmp_path):
-    print(f"{BENCH}: band_inside, undecided within 0.1 mV of +2.3 mV, must end its search inside the band")
-    output = simulate(deck, "band_inside", tmp_path)
-    assert re.search(r"(?im)^comp_offset: step \d+ leaves a probe undecided within intervals", output), \
-        "band_inside: the search did not end on the undecided probe"
+def test_both_searches_meet_the_undecided_band_first(deck, tmp_path):
+    print(f"{BENCH}: the search that meets the undecided probes first is 0 at -4.4 mV and 1 at +4.4 mV")
+    firsts = {}
+    for case in UNDECIDED:
+        logged = decisions(simulate(deck, case, tmp_path / case))
+        firsts[case] = next(search for search, _, decision in logged if decision == 0 and search >= 0)
+        print(f"  {case}: search {firsts[case]}")
+    assert sorted(firsts.values()) == [0, 1], f"the undecided stand-ins are met first by searches {firsts}"
+
+
+@pytest.mark.parametrize("case", BANDED)
+def test_band_reads_within_its_span(deck, tmp_path, case):
+    planted, window = BANDED[case]
+    print(f"{BENCH}: {case}, undecided within {millivolts(window)} of {millivolts(planted)}, must read within its span")
+    output = simulate(deck, case, tmp_path)
+    assert any(decision == 0 for _, _, decision in decisions(output)), f"{case}: no probe was undecided"
     figures = read_figures(output)
 
     # Compare the offset with the planted one, within half the interval it ended in
-    offset = figure(figures, "offset_v", "band_inside")
-    resolution = figure(figures, "resolution_v", "band_inside")
+    offset = figure(figures, "offset_v", case)
+    resolution = figure(figures, "resolution_v", case)
     print(f"  offset_v {millivolts(offset)}, resolution_v {millivolts(resolution)}")
-    assert resolution < BAND_V, f"band_inside: resolution_v {millivolts(resolution)} is not inside the band"
-    assert abs(offset - 2.3e-3) <= resolution / 2 + 1e-6, \
-        f"band_inside: offset_v {millivolts(offset)} lies outside its interval about 2.3 mV"
+    assert resolution <= 2 * window + RESOLUTION_V * 1.001, \
+        f"{case}: resolution_v {millivolts(resolution)} is wider than the undecided window and the resolution"
+    assert abs(offset - planted) <= resolution / 2 + 1e-6, \
+        f"{case}: offset_v {millivolts(offset)} lies outside its interval about {millivolts(planted)}"
 
 
 # Voided runs
@@ -190,6 +267,13 @@ def test_unusable_comparator_voids_the_run(deck, tmp_path, case):
     # Check that no figure line names the offset
     log = (tmp_path / "ngspice.log").read_text()
     assert not re.search(r"(?im)^\s*offset_v\s*=", log), f"{case}: the voided run still printed offset_v"
+
+
+def test_decision_limit_voids_the_run(deck, tmp_path):
+    print(f"{BENCH}: the ideal stand-in on a copy of the deck that allows 10 decisions must give no offset")
+    with pytest.raises(BenchError, match="did not end within") as caught:
+        simulate(deck, "ideal", tmp_path, few=True)
+    print(f"  {caught.value}")
 
 
 # Broken output

@@ -1,7 +1,7 @@
 * Planted stand-in of comparator, offset +2.3 mV, undecided within 0.6 mV of it
 * Deliberate test input, and no model of the cell. It decides the sign of V(INP) - V(INN) - 2.3 mV at each
-* rising edge of CLKC, and leaves both outputs low for a difference within 0.6 mV of 2.3 mV. The bench
-* leaves probes undecided while its intervals are wider than the band. tests/test_comp_offset.py expects
+* rising edge of CLKC, and leaves both outputs low for a difference within 0.6 mV of 2.3 mV. Its
+* undecided probes come to span more than the bench's band of 1 mV, and tests/test_comp_offset.py expects
 * a void run.
 .subckt comparator INP INN CLKC COMPP COMPN VDD VSS
 + params: offset=2.3m window=0.6m

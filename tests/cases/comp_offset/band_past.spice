@@ -1,9 +1,10 @@
-* Planted stand-in of comparator, offset +2 mV, undecided within 1 uV of it
-* Deliberate test input, and no model of the cell. It decides the sign of V(INP) - V(INN) - 2 mV at each
-* rising edge of CLKC, and leaves both outputs low for a difference within 1 uV of 2 mV, as a latch that
-* has not resolved by the end of the high phase would. The bench probes 2 mV exactly at its fourth step.
+* Planted stand-in of comparator, offset +2.3 mV, undecided within 0.55 mV of it
+* Deliberate test input, and no model of the cell. It decides the sign of V(INP) - V(INN) - 2.3 mV at each
+* rising edge of CLKC, and leaves both outputs low for a difference within 0.55 mV of 2.3 mV. Its
+* undecided probes come to span more than the bench's band of 1 mV, and tests/test_comp_offset.py expects
+* a void run.
 .subckt comparator INP INN CLKC COMPP COMPN VDD VSS
-+ params: offset=2m window=1u
++ params: offset=2.3m window=0.55m
 
 * Decision
 * Code the decision as the level of the comparison, VDD for high, VSS for low and half VDD for a
