@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cdac_weights: bit weights of the correction C-DAC, and its DNL computed from them} -400 -700 0 0 0.5 0.5 {}
-T {Reset at mid-scale (code 128) until 3 ns. Bit k then toggles at 4 + 4k ns and returns to mid-scale 2 ns later.} -400 -640 0 0 0.3 0.3 {}
-T {Bit 7 toggles from 1 to 0, bits 0 to 6 from 0 to 1. Each output drives 250 fF to VSS and 1 TOhm to VCMO.} -400 -610 0 0 0.3 0.3 {}
+T {Reset at mid-scale (code 128) until 3 ns. From 4 ns the code steps every 2 ns through 129, 130, 132, ... 192, then 0, and back to 128.} -400 -640 0 0 0.3 0.3 {}
+T {Each code holds one bit away from mid-scale, bit 7 cleared and bits 0 to 6 set. Each output drives 250 fF to VSS and 1 TOhm to VCMO.} -400 -610 0 0 0.3 0.3 {}
 C {blocks/cdac_da/cdac_da.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=D7}
 C {lab_pin.sym} -180 -160 0 0 {name=l2 lab=D6}
@@ -37,25 +37,25 @@ C {lab_pin.sym} -100 -270 0 0 {name=l22 lab=0}
 C {vsource.sym} -1100 500 0 0 {name=Vd0 value="pwl(0 0 4n 0 4.05n \{vdd\} 6n \{vdd\} 6.05n 0)"}
 C {lab_pin.sym} -1100 470 0 0 {name=l23 lab=D0}
 C {lab_pin.sym} -1100 530 0 0 {name=l24 lab=0}
-C {vsource.sym} -1000 500 0 0 {name=Vd1 value="pwl(0 0 8n 0 8.05n \{vdd\} 10n \{vdd\} 10.05n 0)"}
+C {vsource.sym} -1000 500 0 0 {name=Vd1 value="pwl(0 0 6n 0 6.05n \{vdd\} 8n \{vdd\} 8.05n 0)"}
 C {lab_pin.sym} -1000 470 0 0 {name=l25 lab=D1}
 C {lab_pin.sym} -1000 530 0 0 {name=l26 lab=0}
-C {vsource.sym} -900 500 0 0 {name=Vd2 value="pwl(0 0 12n 0 12.05n \{vdd\} 14n \{vdd\} 14.05n 0)"}
+C {vsource.sym} -900 500 0 0 {name=Vd2 value="pwl(0 0 8n 0 8.05n \{vdd\} 10n \{vdd\} 10.05n 0)"}
 C {lab_pin.sym} -900 470 0 0 {name=l27 lab=D2}
 C {lab_pin.sym} -900 530 0 0 {name=l28 lab=0}
-C {vsource.sym} -800 500 0 0 {name=Vd3 value="pwl(0 0 16n 0 16.05n \{vdd\} 18n \{vdd\} 18.05n 0)"}
+C {vsource.sym} -800 500 0 0 {name=Vd3 value="pwl(0 0 10n 0 10.05n \{vdd\} 12n \{vdd\} 12.05n 0)"}
 C {lab_pin.sym} -800 470 0 0 {name=l29 lab=D3}
 C {lab_pin.sym} -800 530 0 0 {name=l30 lab=0}
-C {vsource.sym} -700 500 0 0 {name=Vd4 value="pwl(0 0 20n 0 20.05n \{vdd\} 22n \{vdd\} 22.05n 0)"}
+C {vsource.sym} -700 500 0 0 {name=Vd4 value="pwl(0 0 12n 0 12.05n \{vdd\} 14n \{vdd\} 14.05n 0)"}
 C {lab_pin.sym} -700 470 0 0 {name=l31 lab=D4}
 C {lab_pin.sym} -700 530 0 0 {name=l32 lab=0}
-C {vsource.sym} -600 500 0 0 {name=Vd5 value="pwl(0 0 24n 0 24.05n \{vdd\} 26n \{vdd\} 26.05n 0)"}
+C {vsource.sym} -600 500 0 0 {name=Vd5 value="pwl(0 0 14n 0 14.05n \{vdd\} 16n \{vdd\} 16.05n 0)"}
 C {lab_pin.sym} -600 470 0 0 {name=l33 lab=D5}
 C {lab_pin.sym} -600 530 0 0 {name=l34 lab=0}
-C {vsource.sym} -500 500 0 0 {name=Vd6 value="pwl(0 0 28n 0 28.05n \{vdd\} 30n \{vdd\} 30.05n 0)"}
+C {vsource.sym} -500 500 0 0 {name=Vd6 value="pwl(0 0 16n 0 16.05n \{vdd\} 18n \{vdd\} 18.05n 0)"}
 C {lab_pin.sym} -500 470 0 0 {name=l35 lab=D6}
 C {lab_pin.sym} -500 530 0 0 {name=l36 lab=0}
-C {vsource.sym} -400 500 0 0 {name=Vd7 value="pwl(0 \{vdd\} 32n \{vdd\} 32.05n 0 34n 0 34.05n \{vdd\})"}
+C {vsource.sym} -400 500 0 0 {name=Vd7 value="pwl(0 \{vdd\} 18n \{vdd\} 18.05n 0 20n 0 20.05n \{vdd\})"}
 C {lab_pin.sym} -400 470 0 0 {name=l37 lab=D7}
 C {lab_pin.sym} -400 530 0 0 {name=l38 lab=0}
 C {capa.sym} 300 -40 0 0 {name=Cp value=250f m=1}
@@ -72,30 +72,35 @@ C {lab_pin.sym} 400 70 0 0 {name=l45 lab=OUTN}
 C {lab_pin.sym} 400 130 0 0 {name=l46 lab=VCMO}
 C {code_shown.sym} 600 -700 0 0 {name=MEASURE only_toplevel=true value="
 .control
-* Transient on a grid of 100 ps
+* Transient read on a grid of 100 ps
 * Tighten reltol to 1e-4. At the default of 1e-3 the charge on the floating top nodes wanders by about
-* 0.01 LSB between the reads.
+* 0.01 LSB between the reads. Let steps grow to 1 ns where the levels stand still, since linearize
+* interpolates the grid from the points that the step control places.
 option reltol=1e-4
-tran 100p 36n
+tran 100p 22n 0 1n
 linearize v(outp) v(outn)
 let vdiff = v(outp) - v(outn)
 
 * Bit weights
-* Read each level 100 ps before the next edge, at grid index 39 + 40k before the toggle of bit k, 59 + 40k
-* while toggled and 79 + 40k after it. Take mid-scale as the mean of the levels before and after, so that
-* a slow drift of the floating top nodes cancels.
+* Read each level 100 ps before the next edge: mid-scale at grid index 39 and 219, bit k alone set at
+* 59 + 20k, and bit 7 alone cleared at 199. Take mid-scale at each read by interpolating between its two
+* reads, so that a slow drift of the floating top nodes cancels.
+let first = vdiff[39]
+let last = vdiff[219]
 let weight = vector(8)
 let bit = 0
-while bit lt 8
-  let before = vdiff[39 + 40 * bit]
-  let toggled = vdiff[59 + 40 * bit]
-  let after = vdiff[79 + 40 * bit]
-  let weight[bit] = toggled - (before + after) / 2
+let read = 0
+let middle = 0
+while bit lt 7
+  let read = 59 + 20 * bit
+  let middle = first + (last - first) * (read - 39) / 180
+  let weight[bit] = vdiff[read] - middle
   let bit = bit + 1
 end
 
-* Turn the step of bit 7, which toggles from 1 to 0, into its weight
-let weight[7] = -weight[7]
+* Take bit 7 from its clearing, which steps the output down
+let middle = first + (last - first) * (199 - 39) / 180
+let weight[7] = middle - vdiff[199]
 
 * Check each weight against its design value of 2^k times 1.25 mV
 let weight_ratio = weight / (1.25m * 2 ^ vector(8))
