@@ -118,6 +118,7 @@ end
 * DNL of the 255 code transitions, against the average LSB
 let lsb_out_v = level[255] / 255
 let range_v = level[255] / 2
+let midscale_drift_lsb = (last - first) / lsb_out_v
 let dnl = (level[1,255] - level[0,254]) / lsb_out_v - 1
 let dnl_max_lsb = vecmax(abs(dnl))
 let weight_0_lsb = weight[0] / lsb_out_v
@@ -136,7 +137,7 @@ if outside gt 0
   echo Error: cdac_weights: a bit weight lies outside 0.5 to 2 times its design value and voids the run
   print weight_ratio
 else
-  print dnl_max_lsb lsb_out_v range_v
+  print dnl_max_lsb lsb_out_v range_v midscale_drift_lsb
   print weight_0_lsb weight_1_lsb weight_2_lsb weight_3_lsb
   print weight_4_lsb weight_5_lsb weight_6_lsb weight_7_lsb
 end

@@ -27,6 +27,11 @@ LOAD_F = 250e-15
 
 # Agreement with the hand calculations
 LSB_TOLERANCE = 0.02
+
+# Drifting stand-in: its current into the P top node, and the times of the first and last mid-scale reads of
+# benches/cdac_weights.sch
+LEAK_A = 1e-6
+MIDSCALE_READS_S = (3.9e-9, 21.9e-9)
 DNL_TOLERANCE_LSB = 0.02
 NEAR_ZERO_LSB = 1e-3
 
@@ -138,6 +143,17 @@ def hand_lsb():
     return 2 * top_step * attenuation / (attenuation + LOAD_F)
 
 
+def hand_drift_lsb():
+    """Drift of mid-scale between its two reads on the drifting stand-in, in LSB.
+
+    After the reset opens, LEAK_A charges the P top node, which holds 256 units and the attenuation capacitor in series
+    with the load, and the attenuation capacitor and the load divide the ramp on to OUTP."""
+    unit, attenuation = cmim(UNIT_UM), cmim(ATTENUATION_UM)
+    series = attenuation * LOAD_F / (attenuation + LOAD_F)
+    top_ramp = LEAK_A * (MIDSCALE_READS_S[1] - MIDSCALE_READS_S[0]) / (256 * unit + series)
+    return top_ramp * attenuation / (attenuation + LOAD_F) / hand_lsb()
+
+
 # Nominal
 @pytest.fixture(scope="module")
 def ideal_output(decks, tmp_path_factory):
@@ -166,10 +182,35 @@ def test_ideal_weights(ideal_output):
     assert abs(span / (127.5 * expected) - 1) < LSB_TOLERANCE, \
         f"ideal: range_v {span:.5g} V against 127.5 LSB = {127.5 * expected:.5g} V"
 
-    # Check each weight
+    # Check each weight, and that mid-scale stands still
     for bit in range(8):
         weight = figure(figures, f"weight_{bit}_lsb", "ideal")
         assert abs(weight - 2 ** bit) < NEAR_ZERO_LSB, f"ideal: weight_{bit}_lsb is {weight:.6g}, not {2 ** bit}"
+    drift = figure(figures, "midscale_drift_lsb", "ideal")
+    assert abs(drift) < NEAR_ZERO_LSB, f"ideal: midscale_drift_lsb is {drift:.3g}, not near 0"
+
+
+def test_drift_cancels(decks, tmp_path):
+    print(f"cdac_weights: drifting, {LEAK_A * 1e6:g} uA into the P top node, must read the ideal weights")
+    stand_in = CASES / "drifting.spice"
+    check_ports(subcircuit_ports(stand_in.read_text(), "cdac_da", stand_in.name), decks["cdac_weights"].ports,
+                "cdac_da", stand_in.name)
+    write_deck(tmp_path, stand_in, decks["cdac_weights"])
+    figures = read_figures(run_ngspice(tmp_path, TIMEOUT))
+
+    # Compare the drift with the hand value
+    drift, expected = figure(figures, "midscale_drift_lsb", "drifting"), hand_drift_lsb()
+    print(f"  midscale_drift_lsb {drift:.4f} against {expected:.4f} by hand")
+    assert abs(drift / expected - 1) < LSB_TOLERANCE, \
+        f"drifting: midscale_drift_lsb {drift:.4f} against {expected:.4f} by hand, outside {LSB_TOLERANCE * 100:g} %"
+
+    # Check that the drift leaves every weight and the DNL as on the ideal stand-in
+    for bit in range(8):
+        weight = figure(figures, f"weight_{bit}_lsb", "drifting")
+        print(f"  weight_{bit}_lsb {weight:.6f}")
+        assert abs(weight - 2 ** bit) < NEAR_ZERO_LSB, f"drifting: weight_{bit}_lsb is {weight:.6g}, not {2 ** bit}"
+    dnl = figure(figures, "dnl_max_lsb", "drifting")
+    assert dnl < NEAR_ZERO_LSB, f"drifting: dnl_max_lsb is {dnl:.3g}, not near 0"
 
 
 # Planted weights
