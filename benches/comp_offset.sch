@@ -100,7 +100,7 @@ let bracketed = 0
 * decision is read while CLKC is still high. The next probe then follows through the input filter during
 * the reset. Keep tstep coarse, and let the step control find the decisions. Where the operating point
 * needed gmin stepping, ngspice reports the first pause with the message that the direct solution left,
-* "Too many iterations without convergence". The transient has not failed then.
+* too many iterations without convergence. The transient has not failed then.
 option reltol=1e-4 method=gear
 alter vsetting dc = $&probe
 stop when time > $&fall
