@@ -101,7 +101,16 @@ while attempt lt 16
   * by about 15 uV on the drawn cell, where 1e-5 moves it by under 0.1 uV.
   option reltol=1e-4
   destroy all
-  tran 10p 13n
+
+  * Transient
+  * Let steps grow to 200 ps where nothing moves in the runs of the first phase, which count decisions of
+  * 0.2 mV as comp_offset does. Hold them to 10 ps in the narrowing and the timed run, where steps of 200 ps
+  * turned decisions of 0.02 mV and moved the centre by up to 25 uV on the drawn cell.
+  if phase eq 1
+    tran 10p 13n 0 200p
+  else
+    tran 10p 13n
+  end
   let stop = time[length(time) - 1]
   if stop lt 12.999n
     break
