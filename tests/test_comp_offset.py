@@ -49,6 +49,7 @@ VOIDED = {
 # probes, and the widest span of undecided probes
 RESOLUTION_V = 62.5e-6
 BAND_V = 1e-3
+SETTINGS = ("let resolution = 62.5u", "let band = 1m")
 
 # Order of the searches, as the line of benches/comp_offset.sch that forces the first decision low
 FIRST_LOW = "let first = -1"
@@ -93,6 +94,8 @@ def deck():
     assert re.search(r"(?im)^\s*stop\s+when\s+time\b", body), f"{BENCH}.spice never pauses its transient"
     assert body.count(FIRST_LOW) == 1, f"{BENCH}.spice does not force its first decision low in one line"
     assert body.count(MOST) == 1, f"{BENCH}.spice does not set its decision limit in one line"
+    for setting in SETTINGS:
+        assert body.count(setting) == 1, f"{BENCH}.spice does not hold the line {setting!r} that the tests assume"
     print(f"{BENCH}: {BENCH}.spice without its comparator, whose ports are {' '.join(ports)}")
     return Deck(body, ports)
 
