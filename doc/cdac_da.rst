@@ -92,7 +92,7 @@ The cell is 14,731 um2 (``signoff run signoff/residue_amp_short.toml`` at commit
 Benches
 -------
 
-``benches/cdac_weights.sch`` loads each output with 250 fF to VSS, holds RST high at mid-scale until 3 ns, and then toggles each bit once from mid-scale in one transient of 36 ns, bit 7 from 1 to 0 and the others from 0 to 1, each for 2 ns. A weight is the settled step of VOUTP - VOUTN, read against the mean of the levels before and after the toggle, so that a slow drift of the floating top nodes cancels. From the eight weights the bench builds the output at every code and prints:
+``benches/cdac_weights.sch`` loads each output with 250 fF to VSS and holds RST high at mid-scale until 3 ns. From 4 ns it steps the code every 2 ns through 129, 130, 132 and on to 192, then to 0 and back to mid-scale, so that each code holds one bit away from mid-scale, bit 7 cleared and the others set, in one transient of 22 ns. A weight is the settled difference of VOUTP - VOUTN from mid-scale, which the bench reads at the start and the end and interpolates to each read, so that a slow drift of the floating top nodes cancels. From the eight weights the bench builds the output at every code and prints:
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,8 @@ Benches
      - half the full-scale span, so that the range is plus or minus range_v about mid-scale
    * - dnl_max_lsb
      - largest deviation of any of the 255 code steps from lsb_out_v, in LSB
+   * - midscale_drift_lsb
+     - change of mid-scale from its first read to its last, 18 ns later, in LSB
    * - weight_0_lsb to weight_7_lsb
      - the bit weights in LSB
 
@@ -140,7 +142,7 @@ These are project rows of ``signoff/residue_amp.design.toml``. They are not in t
 Results
 -------
 
-The figures below are from ``signoff sim signoff/residue_amp.toml cdac_weights --samples 40`` at commit 7515da1, on the netlist that signoff extracts from the layout. The slow corners take the MIM worst case (wcs, 10 % more capacitance) and the fast corners the best case (bcs). The 250 fF load does not follow the MIM corner, so the LSB does.
+The figures below are from ``signoff sim signoff/residue_amp.toml cdac_weights --samples 40`` at commit e8c1bd6, on the netlist that signoff extracts from the layout. The slow corners take the MIM worst case (wcs, 10 % more capacitance) and the fast corners the best case (bcs). The 250 fF load does not follow the MIM corner, so the LSB does.
 
 .. list-table::
    :header-rows: 1
@@ -152,31 +154,31 @@ The figures below are from ``signoff sim signoff/residue_amp.toml cdac_weights -
    * - tt
      - 1.266
      - +/- 161.4
-     - 0.226
+     - 0.227
    * - ss_hot
      - 1.371
      - +/- 174.8
-     - 0.208
+     - 0.207
    * - ss_cold
      - 1.370
      - +/- 174.7
      - 0.208
    * - ff_cold
      - 1.158
-     - +/- 147.7
-     - 0.248
+     - +/- 147.6
+     - 0.247
    * - ff_hot
      - 1.159
      - +/- 147.7
-     - 0.249
+     - 0.241
    * - sf
      - 1.266
      - +/- 161.4
-     - 0.225
+     - 0.227
    * - fs
      - 1.266
      - +/- 161.4
-     - 0.226
+     - 0.227
    * - tt_1v2
      - 1.407
      - +/- 179.4
@@ -184,17 +186,17 @@ The figures below are from ``signoff sim signoff/residue_amp.toml cdac_weights -
    * - ss_hot_1v2
      - 1.523
      - +/- 194.2
-     - 0.208
+     - 0.207
    * - ff_cold_1v2
      - 1.287
      - +/- 164.1
-     - 0.248
+     - 0.247
 
-With mismatch, over 40 fixed-seed samples at tt, dnl_max_lsb lies between 0.126 and 0.331 LSB, with a sigma of 0.055 LSB. The LSB moves by a sigma of 1.1 uV.
+With mismatch, over 40 fixed-seed samples at tt, dnl_max_lsb lies between 0.127 and 0.332 LSB, with a sigma of 0.055 LSB. The LSB moves by a sigma of 1.1 uV. Mid-scale drifts by at most 0.0024 LSB over the run (ff_hot) and by -0.00026 LSB at tt.
 
 .. image:: pictures/cdac_da_dnl.png
 
-The plot is drawn by ``doc/scripts/cdac_dnl.py`` from the run folders of the same run. The DNL is largest at the major transitions. At tt the weight of bit 7 is 127.89 LSB and the lower bits add up to 127.11 LSB, so the step into code 128 is 0.78 LSB, 0.22 LSB short. The cause is the wiring between each top node and the bottom plates, which the extraction adds to each unit. ``python3 doc/scripts/cdac_couplings.py build/extracted/cdac_da.spice`` on the extraction of commit 7515da1 gives 0.264 fF a unit for C7 and 0.267 to 0.285 fF for the smaller groups, whose tracks are longer for the units they carry.
+The plot is drawn by ``python3 doc/scripts/cdac_dnl.py build/signoff/residue_amp.sim.cdac_weights/spec/cdac_weights doc/pictures/cdac_da_dnl.png`` from the run folders of the same run. The DNL is largest at the major transitions. At tt the weight of bit 7 is 127.89 LSB and the lower bits add up to 127.11 LSB, so the step into code 128 is 0.77 LSB, 0.23 LSB short. The cause is the wiring between each top node and the bottom plates, which the extraction adds to each unit. ``python3 doc/scripts/cdac_couplings.py build/extracted/cdac_da.spice`` on the extraction of commit 7515da1 gives 0.264 fF a unit for C7 and 0.267 to 0.285 fF for the smaller groups, whose tracks are longer for the units they carry.
 
 The LSB at tt follows from the capacitors by hand. One unit of charge on a top node of 256 units beside the attenuation capacitor in series with 250 fF gives 1.08 V x 4.096 fF / (1048.6 fF + 39.6 fF) = 4.065 mV at the top node, and 47.1 / 297.1 of it at the output, 0.644 mV, or 1.289 mV differential. The same script gives about 6.6 % of wiring on each unit and 28 fF from each top node to fixed nets. With those the hand value is 1.08 V x 4.366 fF / (1117 fF + 28 fF + 39.6 fF) x 47.1 / 297.1 x 2 = 1.262 mV, against 1.266 mV simulated.
 
@@ -216,6 +218,9 @@ Cross-checks
    * - LSB of the ideal stand-in against the hand value
      - within 2 %
      - ``tests/test_cdac_weights.py``
+   * - the ideal stand-in with 1 uA into one top node, a drift of mid-scale by hand of 2.0345 LSB between its reads
+     - midscale_drift_lsb 2.0345, every weight within 1e-6 LSB of its ideal value
+     - ``tests/test_cdac_weights.py``
    * - a weight of the wrong sign, a weight three times too large, a missing and a garbled figure line
      - each voids the run or fails
      - ``tests/test_cdac_weights.py``
@@ -226,7 +231,9 @@ Cross-checks
 Run time
 --------
 
-One extracted ``cdac_weights`` run takes 9.9 s on one core of this machine and one ``cdac_codes`` run 87 s, both timed on the decks of the runs above. The architecture budgets 3 s for ``cdac_weights``. The bench keeps reltol at 1e-4, because at the default the floating top nodes wander by about 0.01 LSB between the reads.
+One extracted ``cdac_weights`` run takes 3.7 to 5.7 s on one core of this machine, against 9.0 to 10.3 s for the earlier bench that toggled each bit from mid-scale and back in 36 ns, both timed in turn on sample 1 at tt, in the run folders of runs at commits e752ea8 and 521a8ae. One ``cdac_codes`` run takes 87 s, timed at commit 7515da1. The architecture budgets 3 s for ``cdac_weights``. The bench keeps reltol at 1e-4, because at the default the floating top nodes wander by about 0.01 LSB between the reads.
+
+The earlier bench read each weight against the levels just before and after its toggle. On the same 40 samples at tt (``signoff sim signoff/residue_amp.toml cdac_weights --corner tt --samples 40`` at commit 521a8ae) the weights of the present bench lie within 0.001 LSB of its weights and dnl_max_lsb within 0.0019 LSB. At the ten corners without mismatch (``--samples 0``, same commit) dnl_max_lsb agrees within 0.0017 LSB, except at ff_hot, where the present bench reads 0.0083 LSB less. There the off reset switches leak most, their leakage follows the top node's voltage and so the code, and the two benches dwell differently on each code. The weight of bit 7 reads 0.0041 LSB more and the lower weights as much less in sum, since the weights in LSB always add up to 255. Against the full staircase of cdac_codes at tt (0.2247 LSB, see Cross-checks), the present bench's 0.2274 LSB differs by 0.0027 LSB. A planted drift checks the interpolation (see Cross-checks).
 
 What is not measured here
 -------------------------

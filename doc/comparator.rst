@@ -3,7 +3,7 @@ comparator: DA comparator
 
 ``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The drawn cell meets the rows comparator_offset, decision_time and kickback after extraction at every corner of the short form, and decision_time and kickback at every corner of the full form too. Its offset sigma is 1.85 mV at tt, within the design target of 2 mV. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
+The drawn cell meets the rows comparator_offset, decision_time and kickback after extraction at every corner of the short form and of the full form. Its offset sigma is 1.85 mV at tt, within the design target of 2 mV. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
 
 Circuit
 -------
@@ -84,8 +84,8 @@ Benches
      - method
      - figures
    * - comp_offset
-     - two bisections of 12 steps on the differential input at 0.3 V, by alterparam inside one run, one after a low decision and one after a high one
-     - offset_v (their mean), hysteresis_v, trip_up_v, trip_down_v
+     - two searches on the differential input at 0.3 V in one transient, one for the trip point after a low decision and one after a high one, each ending within 62.5 uV between two decisions of its own (see Offset search)
+     - offset_v (their mean), hysteresis_v, trip_up_v, trip_down_v, resolution_v
    * - comp_delay
      - a bisection that moves the centre of six 0.2 mV inputs of alternating sign until all six decisions are right, then up to five steps that narrow the centre with decisions of 0.02 mV, then the time from CLKC through VDD / 2 to both SR-latch outputs past VDD / 2 for 0.2 mV about that centre, and the differential charge left on a floating 350 fF source after a decision and the return to reset
      - decision_time_s (slower sign), kickback_v, trip_point_v, supply_current_a
@@ -96,6 +96,31 @@ Benches
 The comp_delay bench reads two of its six decisions with the inputs floating on their 350 fF, as the virtual ground floats in the DA steps. A decision that the comparator's own kickback turns over within its window shows there as a wrong decision.
 
 The narrowing matters on a cell with an offset. The first bisection stops at the first centre that gives six right decisions, which lies anywhere within 0.2 mV of the trip point, so one sign could be timed with almost no overdrive. The narrowing puts the centre within 0.02 mV of the trip point, or keeps the last probe when 0.02 mV of neither sign is decided in time. ``tests/test_comp_delay_noise.py`` checks both on stand-ins with offsets of plus and minus 3 mV, of +2.87 mV and of +2.87 mV with a dead band of 0.05 mV.
+
+Offset search
+~~~~~~~~~~~~~
+
+comp_offset runs its whole search in one transient with the DA's clock, 1.0 ns high in every 2 ns. The transient pauses just before each fall of CLKC, the bench reads the decision, sets the next probe on a DC source and resumes, and the probe reaches the inputs through a filter of 30 ps during the reset. The comparator trips at trip_up_v after a low decision and at trip_down_v after a high one, so each probe serves the search of the state that the previous decision left. A decision forced with 32 mV sets the state only where the other search has ended or a probe stayed undecided.
+
+Each search places its probes in the other's interval widened by 0.1 mV, so that where the hysteresis is small the two searches share most of their narrowing. A search ends only between two decisions of its own, no more than 62.5 uV apart, so the interval that it reports holds its trip point whatever the hysteresis. Where a borrowed bound proves wrong, the searches stop borrowing and go on alone.
+
+A probe that the latch has not resolved by the end of the clock-high time lies within the comparator's metastable window about its trip point. It narrows no interval. The search instead closes in on the span of such probes from both sides, until each side lies within half the resolution, so that resolution_v is the width of what the decisions show. The bench voids the run, with an error line that names the cause, in the cases of this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - void
+     - limit
+   * - undecided probes of one search span more than
+     - 1 mV
+   * - a trip point lies outside
+     - plus or minus 16 mV
+   * - the searches have not ended after
+     - 60 decisions
+   * - a forced decision does not take its state, two decisions of one search contradict each other, or the transient stops early
+     -
+
+``tests/test_comp_offset.py`` runs the bench on stand-ins, and ``python3 -m pytest -q -s tests/test_comp_offset.py`` at commit e8c1bd6 gives the figures below. Offsets of plus and minus 2 mV and of +15.5 mV, and 1 mV of hysteresis about 0.7 mV, read within half the reported resolution. Comparators undecided within 0.15 mV of -4.4 mV and of +4.4 mV, with the first decision forced low and then high, read within 5 uV of their trip points, and in each run undecided probes fall on both sides of the trip point. At -4.4 mV the search after a low decision meets the undecided probes first, and at +4.4 mV the other one. Undecided bands of 0.2 and 0.9 mV read within their span, and bands of 1.1, 1.2, 2 and 3 mV, a trip point at +16.5 mV, a comparator that never decides, a transient that stops at 5.05 ns and a copy of the deck allowed 10 decisions each void the run.
 
 Results on the schematic
 ------------------------
@@ -312,7 +337,7 @@ The decision_time row (at most 0.9 ns) holds with 93 ps to spare at ss_hot, and 
 Offset
 ------
 
-``signoff sim signoff/residue_amp.toml comp_offset --samples 40`` at commit 5568a08 gives these figures over 40 extracted samples at each corner of the full form's offset row. The run took 26 minutes on 8 cores, and one sample's run took 41 s (the median at tt, eight runs at a time) against the bench's budget of 2 s.
+``signoff sim signoff/residue_amp.toml comp_offset --samples 40`` at commit e8c1bd6 gives these figures over 40 extracted samples at each corner of the full form's offset row. Every sample gives a figure. The run took 7.3 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -321,42 +346,92 @@ Offset
      - offset sigma (mV)
      - offsets (mV)
      - hysteresis (uV)
+     - widest interval (uV)
+     - decisions
    * - tt
      - 1.85
-     - -4.57 to +4.10
-     - -8 to +23
+     - -4.58 to +4.09
+     - -41 to +28
+     - 61.0
+     - 12 to 16
    * - ss_hot
      - 1.69
      - -4.23 to +3.61
-     - -2 to +13
+     - -30 to +40
+     - 61.8
+     - 12 to 24
    * - ss_cold
-     - 1.62, over 39 samples
-     - -4.00 to +3.22
-     - -8 to +16
+     - 1.73
+     - -4.49 to +3.23
+     - -43 to +40
+     - 61.1
+     - 13 to 19
    * - ff_cold
      - 1.87
-     - -4.48 to +4.07
-     - -16 to +8
+     - -4.49 to +4.08
+     - -33 to +38
+     - 61.0
+     - 12 to 15
    * - ff_hot
      - 1.87
-     - -4.43 to +4.50
-     - -8 to +8
+     - -4.44 to +4.51
+     - -44 to +44
+     - 61.1
+     - 12 to 17
    * - sf
      - 1.73
-     - -4.11 to +3.77
-     - -8 to +10
+     - -4.10 to +3.78
+     - -44 to +43
+     - 62.3
+     - 12 to 15
    * - fs
-     - 2.05
-     - -5.32 to +4.39
-     - -23 to +16
+     - 2.06
+     - -5.32 to +4.42
+     - -40 to +43
+     - 61.1
+     - 13 to 16
    * - tt_1v2
-     - 1.88
-     - -4.62 to +4.41
-     - -16 to +8
+     - 1.89
+     - -4.63 to +4.42
+     - -44 to +31
+     - 61.1
+     - 12 to 16
 
-At ss_cold, sample 16 is void. Two of its probes within 1 mV of its trip point stayed undecided at the end of the clock-high time, and the bench ends a search on a second undecided probe only once its interval is narrower than 1 mV. signoff therefore reports the row as not measured at ss_cold, and the sigma of the other 39 samples above comes from their logs. The sample shows that with mismatch an input below 1 mV can take longer than the clock-high time at ss_cold, which comp_delay, without mismatch, does not see. At ss_hot the searches of some samples ended on undecided probes, with a resolution of up to 0.25 mV.
+The hysteresis lies within the resolution, since each trip point is the midpoint of an interval of up to 62.5 uV. The offset sigma meets the row's 3 mV at every corner and the design target of 2 mV at all but fs. With the input pair at 0.3 um, ``signoff run signoff/residue_amp_short.toml`` on the tree of commit 1427ef3 gave 2.32 mV at tt.
 
-The offset sigma meets the row's 3 mV at every corner and the design target of 2 mV at all but fs. With the input pair at 0.3 um, ``signoff run signoff/residue_amp_short.toml`` on the tree of commit 1427ef3 gave 2.32 mV at tt.
+At ss_hot 13 samples and at ss_cold 4 met a probe that the latch had not resolved by the end of the clock-high time, each within 10 uV of the trip point that its search reports, and every search still ended within 62.3 uV. Sample 16 at ss_cold, which the earlier bench voided after two undecided probes at -4.5 mV, reads -4.49 mV.
+
+The earlier bench ran two bisections of 12 steps with a resolution of 7.8 uV, each step a transient of four decisions. On the same 40 samples at tt (``signoff sim signoff/residue_amp.toml comp_offset --corner tt`` at commit 521a8ae) the offsets of the present bench lie within 17.7 uV of its offsets, 1.5 uV higher on average, and the sigma is 1.85 mV in both.
+
+Decisions with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+comp_delay centres its inputs on each sample's own trip point, so with mismatch it times 0.2 mV beyond the trip point of each sample. ``signoff sim signoff/residue_amp.toml comp_delay --corner ss_cold --samples 40`` and the same at ss_hot, at commit 521a8ae, give these times. No sample voids, so each decides 0.2 mV right within the clock-high time of 1.0 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - within 0.9 ns
+     - decision times (ns)
+     - slowest samples (ns)
+   * - ss_hot
+     - 40 of 40
+     - 0.799 to 0.875
+     - 35 (0.875), 23 (0.852)
+   * - ss_cold
+     - 37 of 40
+     - 0.717 to 0.956
+     - 24 (0.956), 39 (0.915), 35 (0.901)
+
+The decision_time row is judged without mismatch and holds at both corners. Three samples at ss_cold leave less than the 0.1 ns that the 0.9 ns allows the SA logic before the next DA step. The residue rows of the top cell, run over mismatch, will show whether that costs a wrong DA decision.
+
+Run time
+~~~~~~~~
+
+One extracted comp_offset run takes 10.6 to 11.1 s on one core, against 37.5 to 41.3 s for the earlier bench, both timed in turn on sample 1 at tt, in the run folders of the offset runs at commits e8c1bd6 and 521a8ae. A run needs 12 to 16 decisions at most corners, against 48 before, and up to 24 where probes stay undecided. The architecture budgets 2 s a run.
+
+comp_delay lets the steps of its first phase grow to 200 ps, where it only counts decisions of 0.2 mV, and keeps them at 10 ps in the narrowing and the timed run. ``signoff sim signoff/residue_amp.toml comp_delay`` at commit 1bd2b10 gives every decision time, kickback and trip point of the extracted table above to the printed digit at all ten corners. One run at tt takes 21 to 26 s on one core, against 34 s before. With steps of 200 ps in the narrowing too, 0.02 mV decisions turned at five corners, which moved the centre by up to 25 uV and the decision time by up to 7 ps.
 
 Input capacitance
 -----------------
@@ -384,5 +459,6 @@ What is not done
 
 - The stretch row comparator_noise is missed at every corner, by a factor of 1.5 to 2.0 on the drawn cell.
 - The inputs load the virtual ground with about 71 fF each, which lowers beta below the plan's 0.17 (see Input capacitance).
-- The offset sigma is 2.05 mV at fs, just above the design target of 2 mV, and one sample at ss_cold gives no offset (see Offset).
-- One extracted offset run takes about 41 s against its budget of 2 s.
+- The offset sigma is 2.06 mV at fs, just above the design target of 2 mV (see Offset).
+- With mismatch, 3 of 40 samples at ss_cold take 0.901 to 0.956 ns to decide 0.2 mV, past the 0.9 ns that the decision_time row allows without mismatch (see Decisions with mismatch).
+- One extracted offset run takes about 11 s against its budget of 2 s.

@@ -18,8 +18,8 @@ Findings on the first plan
    * - R1
      - The full specification needs several core-hours of extracted residue and comparator runs, far beyond a 60-minute CI on two cores.
      - blocks CI
-     - CI runs the locked short form. The full form runs before a release. The comparator offset is found by bisection inside one run. Each bench has a time budget.
-     - Not built yet. The wall time of each step of ``.ci/run`` is printed by ``make test``, and each bench's first extracted run time goes into its datasheet.
+     - CI runs the locked short form. The full form runs before a release. The comparator offset is found by a search inside one transient. Each bench has a time budget.
+     - Not built yet for the top cell. The wall time of each step of ``.ci/run`` is printed by ``make test``, and each bench's first extracted run time goes into its datasheet. On two cores (``taskset -c 0,1 .ci/run`` on a clean clone) CI took 1,184 s at commit 521a8ae and 753 s at commit 3e9ac02, run one after the other, and the residue amplifier's short form 952 s and 529 s of it. The offset search in one transient (``doc/comparator.rst``), the code walk of cdac_weights (``doc/cdac_da.rst``) and the coarser first phase of comp_delay made the difference.
    * - R2
      - With PHOP open the op-amp runs open loop and unloaded, rails its outputs and disturbs the virtual ground through its input pair.
      - risks the residue rows
@@ -34,7 +34,7 @@ Findings on the first plan
      - The feedback factor is nearer 0.17 than 0.2 once the input pair, comparator and wiring load the virtual ground, and the correction range shrinks at the bcs corner.
      - risks the residue rows
      - Take beta as 0.17 everywhere, an LSB of 1.25 mV at typical capacitance and a comparator designed for 2 mV of offset sigma.
-     - The extracted ``cdac_da`` has an LSB of 1.266 mV at tt and a range of plus or minus 147.7 mV at bcs (``doc/cdac_da.rst``). The drawn comparator's offset sigma is 1.85 mV over 40 extracted samples at tt and at most 2.05 mV (fs) over the full form's corners, and its inputs add about 71 fF each to the virtual ground, which lowers beta to about 0.162 before the top cell's wiring (``doc/comparator.rst``). The da_range row waits for the top cell.
+     - The extracted ``cdac_da`` has an LSB of 1.266 mV at tt and a range of plus or minus 147.6 mV at bcs (``doc/cdac_da.rst``). The drawn comparator's offset sigma is 1.85 mV over 40 extracted samples at tt and at most 2.06 mV (fs) over the full form's corners, and its inputs add about 71 fF each to the virtual ground, which lowers beta to about 0.162 before the top cell's wiring (``doc/comparator.rst``). The da_range row waits for the top cell.
    * - R5
      - An ideal SA already spreads the final virtual-ground values over most of one LSB, so a one-LSB spread leaves no room, and a toggle that steps the wrong way passes everything.
      - blocks the residue rows
