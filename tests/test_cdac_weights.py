@@ -27,13 +27,13 @@ LOAD_F = 250e-15
 
 # Agreement with the hand calculations
 LSB_TOLERANCE = 0.02
+DNL_TOLERANCE_LSB = 0.02
+NEAR_ZERO_LSB = 1e-3
 
 # Drifting stand-in: its current into the P top node, and the times of the first and last mid-scale reads of
 # benches/cdac_weights.sch
 LEAK_A = 1e-6
 MIDSCALE_READS_S = (3.9e-9, 21.9e-9)
-DNL_TOLERANCE_LSB = 0.02
-NEAR_ZERO_LSB = 1e-3
 
 # Planted weights as (bit, units in its group on each side, hand DNL in LSB)
 # A group of 2^b + e units (b below 7) steps by 1 + e units where bit b rises, by 1 - e units where it falls under
@@ -129,28 +129,33 @@ def cmim(side_um):
     return AREA_F_PER_UM2 * side_um ** 2 + EDGE_F_PER_UM * 4 * side_um
 
 
+def top_node():
+    """(unit, attenuation, top node) capacitances of one side of the stand-ins, in farads.
+
+    The top node holds the 256 units (255 binary and the termination) and the attenuation capacitor in series with
+    the load."""
+    unit, attenuation = cmim(UNIT_UM), cmim(ATTENUATION_UM)
+    return unit, attenuation, 256 * unit + attenuation * LOAD_F / (attenuation + LOAD_F)
+
+
 def hand_lsb():
     """Differential output step of one unit of bottom plate, in volts.
 
-    A unit whose bottom plate rises by VDD puts unit * VDD on its top node. That node holds the 256 units (255 binary
-    and the termination) and the attenuation capacitor in series with the load, so it steps by
-    unit * VDD / (256 unit + attenuation * load / (attenuation + load)). The attenuation capacitor and the load divide
-    that step by attenuation / (attenuation + load), and the other side steps the other way, which doubles it.
+    A unit whose bottom plate rises by VDD puts unit * VDD on its top node, which steps by that charge over the
+    top node's capacitance. The attenuation capacitor and the load divide that step by
+    attenuation / (attenuation + load), and the other side steps the other way, which doubles it.
     """
-    unit, attenuation = cmim(UNIT_UM), cmim(ATTENUATION_UM)
-    series = attenuation * LOAD_F / (attenuation + LOAD_F)
-    top_step = unit * VDD / (256 * unit + series)
-    return 2 * top_step * attenuation / (attenuation + LOAD_F)
+    unit, attenuation, top = top_node()
+    return 2 * unit * VDD / top * attenuation / (attenuation + LOAD_F)
 
 
 def hand_drift_lsb():
     """Drift of mid-scale between its two reads on the drifting stand-in, in LSB.
 
-    After the reset opens, LEAK_A charges the P top node, which holds 256 units and the attenuation capacitor in series
-    with the load, and the attenuation capacitor and the load divide the ramp on to OUTP."""
-    unit, attenuation = cmim(UNIT_UM), cmim(ATTENUATION_UM)
-    series = attenuation * LOAD_F / (attenuation + LOAD_F)
-    top_ramp = LEAK_A * (MIDSCALE_READS_S[1] - MIDSCALE_READS_S[0]) / (256 * unit + series)
+    After the reset opens, LEAK_A charges the P top node, and the attenuation capacitor and the load divide the ramp
+    on to OUTP."""
+    _, attenuation, top = top_node()
+    top_ramp = LEAK_A * (MIDSCALE_READS_S[1] - MIDSCALE_READS_S[0]) / top
     return top_ramp * attenuation / (attenuation + LOAD_F) / hand_lsb()
 
 
@@ -192,11 +197,7 @@ def test_ideal_weights(ideal_output):
 
 def test_drift_cancels(decks, tmp_path):
     print(f"cdac_weights: drifting, {LEAK_A * 1e6:g} uA into the P top node, must read the ideal weights")
-    stand_in = CASES / "drifting.spice"
-    check_ports(subcircuit_ports(stand_in.read_text(), "cdac_da", stand_in.name), decks["cdac_weights"].ports,
-                "cdac_da", stand_in.name)
-    write_deck(tmp_path, stand_in, decks["cdac_weights"])
-    figures = read_figures(run_ngspice(tmp_path, TIMEOUT))
+    figures = simulate(decks["cdac_weights"], "drifting", tmp_path)
 
     # Compare the drift with the hand value
     drift, expected = figure(figures, "midscale_drift_lsb", "drifting"), hand_drift_lsb()
