@@ -76,6 +76,7 @@ let borrowing = 1
 let undecided = 0 * vector(2)
 let undecided_low = 0 * vector(2)
 let undecided_high = 0 * vector(2)
+let closed = 0 * vector(2)
 let done = 0 * vector(2)
 let lower = 0 * vector(2)
 let upper = 0 * vector(2)
@@ -184,8 +185,8 @@ while count lt most
   end
 
   * Working interval and end of each search
-  * A search ends when both ends of its working interval are its own decisions and it is no wider than
-  * resolution, or no further than half of it from each end of the span of undecided probes.
+  * A search is closed when its working interval is no wider than resolution, or no further than half of it
+  * from each end of the span of undecided probes. It ends when it is closed and both ends are its own.
   let other = 0
   while other lt 2
     let lower[other] = own_low[other]
@@ -201,7 +202,8 @@ while count lt most
     let width = upper[other] - lower[other]
     let narrow = width le resolution * 1.001
     let bracketed = (undecided[other] gt 0) * (undecided_low[other] - lower[other] le resolution * 0.5001) * (upper[other] - undecided_high[other] le resolution * 0.5001)
-    let done[other] = ((narrow + bracketed) gt 0) * (lower[other] le own_low[other]) * (upper[other] ge own_high[other])
+    let closed[other] = (narrow + bracketed) gt 0
+    let done[other] = closed[other] * (lower[other] le own_low[other]) * (upper[other] ge own_high[other])
     let other = other + 1
   end
   if (done[0] gt 0) and (done[1] gt 0)
@@ -223,10 +225,7 @@ while count lt most
     let wanted = 1 - 2 * (done[0] eq 0)
     let probe = wanted * force
   else
-    let width = upper[search] - lower[search]
-    let narrow = width le resolution * 1.001
-    let bracketed = (undecided[search] gt 0) * (undecided_low[search] - lower[search] le resolution * 0.5001) * (upper[search] - undecided_high[search] le resolution * 0.5001)
-    if (narrow + bracketed) gt 0
+    if closed[search] gt 0
       let probe = upper[search]
       if lower[search] gt own_low[search]
         let probe = lower[search]
