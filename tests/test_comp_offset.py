@@ -198,13 +198,26 @@ def test_planted_offset(deck, tmp_path, case):
 
 
 # Undecided probes
+@pytest.fixture(scope="module")
+def undecided_outputs(deck, tmp_path_factory):
+    """What ngspice printed for each undecided stand-in, with the first decision forced low and high."""
+    outputs = {}
+    for case in UNDECIDED:
+        for first_high in (False, True):
+            order = "high" if first_high else "low"
+            print(f"{BENCH}: {case}, first decision forced {order}")
+            folder = tmp_path_factory.mktemp(f"{case}_{order}")
+            outputs[case, first_high] = simulate(deck, case, folder, first_high)
+    return outputs
+
+
 @pytest.mark.parametrize("first_high", [False, True], ids=["first low", "first high"])
 @pytest.mark.parametrize("case", UNDECIDED)
-def test_undecided_probes_are_bracketed(deck, tmp_path, case, first_high):
+def test_undecided_probes_are_bracketed(undecided_outputs, case, first_high):
     planted = UNDECIDED[case]
     print(f"{BENCH}: {case}, undecided within 0.15 mV of {millivolts(planted)}, first decision forced "
           f"{'high' if first_high else 'low'}")
-    output = simulate(deck, case, tmp_path, first_high)
+    output = undecided_outputs[case, first_high]
 
     # Check that the first decision took the forced state
     logged = decisions(output)
@@ -231,11 +244,11 @@ def test_undecided_probes_are_bracketed(deck, tmp_path, case, first_high):
         f"of {millivolts(resolution)} that does not hold the planted trip point"
 
 
-def test_both_searches_meet_the_undecided_band_first(deck, tmp_path):
+def test_both_searches_meet_the_undecided_band_first(undecided_outputs):
     print(f"{BENCH}: the search that meets the undecided probes first is 0 at -4.4 mV and 1 at +4.4 mV")
     firsts = {}
     for case in UNDECIDED:
-        logged = decisions(simulate(deck, case, tmp_path / case))
+        logged = decisions(undecided_outputs[case, False])
         firsts[case] = next(search for search, _, decision in logged if decision == 0 and search >= 0)
         print(f"  {case}: search {firsts[case]}")
     assert sorted(firsts.values()) == [0, 1], f"the undecided stand-ins are met first by searches {firsts}"
