@@ -72,13 +72,55 @@ build/netlist/boot_switch.spice: blocks/boot_switch/boot_switch.sch
 	$(XSCHEM) -o build/netlist -N boot_switch.spice $<
 	@grep -q '^.subckt boot_switch ' $@ || { echo "xschem wrote no subcircuit boot_switch into $@"; exit 1; }
 
+# The switch cells of the top cell are written by scripts too
+blocks/sampling_switch/sampling_switch.sch blocks/sampling_switch/sampling_switch.sym: blocks/sampling_switch/schematic.py \
+	cleat/schematic.py
+	$(PYTHON) blocks/sampling_switch/schematic.py
+
+blocks/reference_switch/reference_switch.sch blocks/reference_switch/reference_switch.sym: \
+	blocks/reference_switch/schematic.py cleat/schematic.py
+	$(PYTHON) blocks/reference_switch/schematic.py
+
+build/netlist/sampling_switch.spice: blocks/sampling_switch/sampling_switch.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N sampling_switch.spice $<
+	@grep -q '^.subckt sampling_switch ' $@ || { echo "xschem wrote no subcircuit sampling_switch into $@"; exit 1; }
+
+build/netlist/reference_switch.spice: blocks/reference_switch/reference_switch.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N reference_switch.spice $<
+	@grep -q '^.subckt reference_switch ' $@ || { echo "xschem wrote no subcircuit reference_switch into $@"; exit 1; }
+
+# The MDAC array's symbol is written by a script
+blocks/mdac_array/mdac_array.sym: blocks/mdac_array/symbol.py cleat/schematic.py
+	$(PYTHON) blocks/mdac_array/symbol.py
+
+# The top cell's schematic is written by a script, and its instances find the cells' symbols from the root
+TOP_VIEWS := blocks/mdac_array/mdac_array.sym blocks/mdac_array/mdac_array.sch blocks/ota_fc/ota_fc.sym \
+	blocks/ota_fc/ota_fc.sch blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch blocks/comparator/comparator.sym \
+	blocks/comparator/comparator.sch blocks/boot_switch/boot_switch.sym blocks/boot_switch/boot_switch.sch \
+	blocks/sampling_switch/sampling_switch.sym blocks/sampling_switch/sampling_switch.sch \
+	blocks/reference_switch/reference_switch.sym blocks/reference_switch/reference_switch.sch
+
+blocks/residue_amp/residue_amp.sch: blocks/residue_amp/schematic.py cleat/schematic.py $(TOP_VIEWS)
+	$(PYTHON) blocks/residue_amp/schematic.py
+
+build/netlist/residue_amp.spice: blocks/residue_amp/residue_amp.sch $(TOP_VIEWS)
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]' \
+	  -o build/netlist -N residue_amp.spice $<
+	@grep -q '^.subckt residue_amp ' $@ || { echo "xschem wrote no subcircuit residue_amp into $@"; exit 1; }
+
 netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice \
-	build/netlist/boot_switch.spice build/netlist/comparator.spice
+	build/netlist/boot_switch.spice build/netlist/comparator.spice build/netlist/sampling_switch.spice \
+	build/netlist/reference_switch.spice build/netlist/residue_amp.spice
 
 # Bench decks from the bench schematics
 BLOCK_VIEWS := $(wildcard blocks/*/*.sym blocks/*/*.sch) blocks/cdac_da/cdac_da.sym blocks/cdac_da/cdac_da.sch \
 	blocks/boot_switch/boot_switch.sym blocks/boot_switch/boot_switch.sch blocks/comparator/comparator.sym \
-	blocks/comparator/comparator.sch
+	blocks/comparator/comparator.sch blocks/sampling_switch/sampling_switch.sym \
+	blocks/reference_switch/reference_switch.sym
 
 build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 	@mkdir -p build/bench $(XSCHEM_HOME)/.xschem
@@ -87,7 +129,8 @@ build/bench/%.spice: benches/%.sch $(BLOCK_VIEWS)
 
 benches: build/bench/ota_ac.spice build/bench/cdac_weights.spice build/bench/cdac_codes.spice \
 	build/bench/boot_switch_dc.spice build/bench/boot_switch_tran.spice build/bench/comp_offset.spice \
-	build/bench/comp_noise.spice build/bench/comp_delay.spice build/bench/residue.spice
+	build/bench/comp_noise.spice build/bench/comp_delay.spice build/bench/comp_current.spice build/bench/residue.spice \
+	build/bench/switch_ron.spice
 
 # The residue bench draws the SA logic from its own symbol
 build/bench/residue.spice: benches/sa_logic.sym

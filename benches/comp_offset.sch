@@ -12,6 +12,7 @@ C {blocks/comparator/comparator.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -180 -160 0 0 {name=l2 lab=INN}
 C {lab_pin.sym} -180 -120 0 0 {name=l3 lab=CLKC}
+C {lab_pin.sym} -180 -80 0 0 {name=l24 lab=VDD}
 C {lab_pin.sym} 180 -40 0 1 {name=l4 lab=COMPP}
 C {lab_pin.sym} 180 40 0 1 {name=l5 lab=COMPN}
 C {lab_pin.sym} 0 -300 0 0 {name=l6 lab=VDD}

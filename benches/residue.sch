@@ -6,7 +6,8 @@ S {}
 E {}
 T {residue: six conversions of the residue amplifier with the SA logic, then one toggle of the LSB} -1400 -1000 0 0 0.5 0.5 {}
 T {Phases repeat every 50 ns as in the timing table of the architecture: PH1E 0 to 16.5 ns, PH1 0 to 17, PH2 17.5 to 49.5, PHOP 17.5 to 31, CLAMP 0 to 17 and 31.5 to 50, CLKC high for 1.0 ns from 32.5, 34.5, ... 46.5 ns. Each edge takes 50 ps from its time.} -1400 -940 0 0 0.3 0.3 {}
-T {RUN falls at 299 ns, after the sixth conversion's read. From then on PH2 and CLAMP stay high and the other phases low, and TOGGLE rises at 301 ns.} -1400 -910 0 0 0.3 0.3 {}
+T {START rises at 50 ps, so that CLAMP rises with the other phases and every constant-VGS switch starts from the operating point with its boost capacitor charged.} -1400 -850 0 0 0.3 0.3 {}
+T {RUN falls at 299 ns, after the sixth conversion's read. From then on PH2 and CLAMP stay high and the other phases low, and TOGGLE rises at 308 ns, late enough for Vx to settle from the last DA step.} -1400 -910 0 0 0.3 0.3 {}
 T {The sub-ADC sets UP0, UP1, UP2 above 0.05, 0.15, 0.25 V and DN0, DN1, DN2 below -0.05, -0.15, -0.25 V of VINP - VINN, a reference code k from -3 to +3.} -1400 -880 0 0 0.3 0.3 {}
 C {blocks/residue_amp/residue_amp.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -180 -200 0 0 {name=l1 lab=VINP}
@@ -90,7 +91,10 @@ C {lab_pin.sym} -900 -370 0 0 {name=l63 lab=0}
 C {vsource.sym} -800 -400 0 0 {name=Vrun value="pwl(0 1 299n 1 299.05n 0)"}
 C {lab_pin.sym} -800 -430 0 0 {name=l64 lab=RUN}
 C {lab_pin.sym} -800 -370 0 0 {name=l65 lab=0}
-C {vsource.sym} -700 -400 0 0 {name=Vtoggle value="pwl(0 0 301n 0 301.05n \{vdd\})"}
+C {vsource.sym} -600 -400 0 0 {name=Vstart value="pwl(0 0 50p 1)"}
+C {lab_pin.sym} -600 -430 0 0 {name=l913 lab=START}
+C {lab_pin.sym} -600 -370 0 0 {name=l914 lab=0}
+C {vsource.sym} -700 -400 0 0 {name=Vtoggle value="pwl(0 0 308n 0 308.05n \{vdd\})"}
 C {lab_pin.sym} -700 -430 0 0 {name=l66 lab=TOGGLE}
 C {lab_pin.sym} -700 -370 0 0 {name=l67 lab=0}
 C {bsource.sym} -1400 -250 0 0 {name=Bph1e VAR=V FUNC="v(PH1E_EACH) * v(RUN)" m=1}
@@ -105,7 +109,7 @@ C {lab_pin.sym} -1200 -220 0 0 {name=l73 lab=0}
 C {bsource.sym} -1100 -250 0 0 {name=Bphop VAR=V FUNC="v(PHOP_EACH) * v(RUN)" m=1}
 C {lab_pin.sym} -1100 -280 0 0 {name=l74 lab=PHOP}
 C {lab_pin.sym} -1100 -220 0 0 {name=l75 lab=0}
-C {bsource.sym} -1000 -250 0 0 {name=Bclamp VAR=V FUNC="v(CLAMP_EACH) * v(RUN) + v(VDD) * (1 - v(RUN))" m=1}
+C {bsource.sym} -1000 -250 0 0 {name=Bclamp VAR=V FUNC="v(CLAMP_EACH) * v(RUN) * v(START) + v(VDD) * (1 - v(RUN))" m=1}
 C {lab_pin.sym} -1000 -280 0 0 {name=l76 lab=CLAMP}
 C {lab_pin.sym} -1000 -220 0 0 {name=l77 lab=0}
 C {bsource.sym} -900 -250 0 0 {name=Bclkc VAR=V FUNC="v(CLKC_EACH) * v(RUN)" m=1}
@@ -136,6 +140,11 @@ C {capa.sym} 500 120 0 0 {name=Cnextn value=150f m=1}
 C {lab_pin.sym} 500 90 0 0 {name=l94 lab=VOUTN}
 C {lab_pin.sym} 500 150 0 0 {name=l95 lab=VSS}
 C {code_shown.sym} 600 -1000 0 0 {name=DRIVE only_toplevel=true value="
+* Leakage of every node
+* Give each node 1 TOhm to ground, because at the operating point the virtual ground and the bottom plates
+* have no DC path in the drawn cell and ngspice finds no solution. It moves Vx by less than 1 uV in a run.
+.option rshunt=1e12
+
 * Virtual-ground common mode and differential reference, VREFP - VREFN
 .param vcmi = 0.3
 .param vref = 0.4
@@ -171,8 +180,10 @@ C {lab_pin.sym} -620 480 0 1 {name=l912 lab=D0}
 C {code_shown.sym} 1600 -1000 0 0 {name=MEASURE only_toplevel=true value="
 .control
 * Transient of six conversions and the LSB toggle
-* Keep tstep and tmax coarse, and let the step control find the fine steps around the decisions.
-tran 100p 307n
+* Keep tstep and tmax coarse, and let the step control find the fine steps around the decisions. A tmax of
+* 500 ps instead of the tstep's 100 ps takes a fifth of the time points out of the drawn cell's run, mostly in
+* PH1, and moves Vx at the DA steps by at most 4 uV.
+tran 100p 319n 0 500p
 let half = v(vdd)[0] / 2
 let vx = v(xdut.vxp) - v(xdut.vxn)
 let vout = v(voutp) - v(voutn)
@@ -183,15 +194,23 @@ let code = code + (v(d3) gt half) * 8 + (v(d2) gt half) * 4 + (v(d1) gt half) * 
 let reference_code = (v(up0) gt half) + (v(up1) gt half) + (v(up2) gt half)
 let reference_code = reference_code - (v(dn0) gt half) - (v(dn1) gt half) - (v(dn2) gt half)
 
+* Supply current over the six conversions
+* The bench's IREF source draws its 10 uA from the same VDD node, so the figure includes it, as in ota_ac.
+let supply_charge = integ(-i(vdd))
+meas tran supply_charge_end find supply_charge at=300n
+let supply_current_a = supply_charge_end / 300n
+
 * LSB toggle
 * Step D0 once after the last conversion, with PH2 held high, and take the signed step per code at the
-* virtual ground and at the output.
-meas tran vx_before find vx at=300.9n
-meas tran vx_after find vx at=306n
-meas tran out_before find vout at=300.9n
-meas tran out_after find vout at=306n
-meas tran code_before find code at=300.9n
-meas tran code_after find code at=306n
+* virtual ground and at the output. The toggle settles through the reference switches as the DA steps do
+* (design review T1), so read each side about 10 ns after the D lines move, near 297.7 ns for the last DA step
+* and 308.1 ns for the toggle.
+meas tran vx_before find vx at=307.9n
+meas tran vx_after find vx at=318n
+meas tran out_before find vout at=307.9n
+meas tran out_after find vout at=318n
+meas tran code_before find code at=307.9n
+meas tran code_after find code at=318n
 let code_step = code_after - code_before
 let void = 0
 if abs(code_step) ne 1
@@ -201,6 +220,23 @@ if abs(code_step) ne 1
 end
 let lsb_v = (vx_after - vx_before) / code_step
 let lsb_out_v = (out_after - out_before) / code_step
+
+* Check that Vx has settled on each side of the toggle
+* Read Vx 2 ns before each read too. A pair that differs by more than 0.01 of the design LSB shows a slow mode
+* that would leave part of the step out of lsb_v.
+meas tran vx_before_early find vx at=305.9n
+meas tran vx_after_early find vx at=316n
+let settle_limit = 0.01 * lsb_design
+let movement_before = abs(vx_before - vx_before_early)
+let movement_after = abs(vx_after - vx_after_early)
+if movement_before gt settle_limit
+  echo Error: residue: Vx still moves by $&movement_before V between its two reads before the toggle against at most $&settle_limit V
+  let void = 1
+end
+if movement_after gt settle_limit
+  echo Error: residue: Vx still moves by $&movement_after V between its two reads after the toggle against at most $&settle_limit V
+  let void = 1
+end
 
 * Check the toggle's size and sense
 * A step outside 0.5 to 2 times its design value, or of the wrong sign, means that the measurement is broken.
@@ -300,7 +336,7 @@ if void gt 0
   echo Error: residue: the LSB toggle voids the run, so no figure is printed
 else
   print within_lsb spread_lsb lsb_v lsb_out_v charge_balance_lsb code_excursion_lsb
-  print step_settling_lsb opamp_excursion_v
+  print step_settling_lsb opamp_excursion_v supply_current_a
 end
 .endc
 "}

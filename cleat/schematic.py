@@ -1,5 +1,8 @@
 # Schematic writer
 
+import re
+from pathlib import Path
+
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 
@@ -37,6 +40,18 @@ class Sheet:
                           f"spiceprefix=X}}")
         self.label(x, y - 30, top, 1)
         self.label(x, y + 30, bottom, 1)
+
+    def instance(self, name, symbol_path, nets, x, y):
+        """An instance of a block's symbol, its path relative to the project's root, at x and y, each pin joined to
+        its net by a label. Every pin of the symbol must be given a net."""
+        pins = symbol_pins(symbol_path)
+        missing = sorted(set(pins) - set(nets))
+        unknown = sorted(set(nets) - set(pins))
+        if missing or unknown:
+            raise ValueError(f"{name}: {symbol_path} pins without a net {missing}, nets without a pin {unknown}")
+        self.lines.append(f"C {{{symbol_path}}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (pin_x, pin_y) in pins.items():
+            self.label(x + pin_x, y + pin_y, nets[pin], 0 if pin_x < 0 else 1)
 
     def next_place(self):
         place = (self.x, self.y)
@@ -87,7 +102,41 @@ def symbol(ports, writer, definition=None):
         lines += [f"B 5 177.5 {y - 2.5} 182.5 {y + 2.5} {{name={net} dir={directions[net]}}}",
                   f"L 7 100 {y} 180 {y} {{}}", f"T {{{net}}} 55 {y - 8} 0 0 0.2 0.2 {{}}"]
     for net, y in (("VDD", -300), ("VSS", bottom + 80)):
+        if net not in directions:
+            continue
         edge = -220 if y < 0 else bottom
         lines += [f"B 5 -2.5 {y - 2.5} 2.5 {y + 2.5} {{name={net} dir=inout}}",
                   f"L 7 0 {y} 0 {edge} {{}}", f"T {{{net}}} 5 {y - 8 if y < 0 else y - 20} 0 0 0.2 0.2 {{}}"]
     return "\n".join(lines) + "\n"
+
+
+def symbol_pins(symbol_path):
+    """Pin positions of an xschem symbol by pin name, from the centres of its pin boxes."""
+    root = Path(__file__).resolve().parents[1]
+    text = (root / symbol_path).read_text()
+    pins = {}
+    for match in re.finditer(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", text):
+        left, top, right, bottom = (float(value) for value in match.groups()[:4])
+        pins[match[5]] = ((left + right) / 2, (top + bottom) / 2)
+    if not pins:
+        raise ValueError(f"{symbol_path} has no pins")
+    return {pin: (round(x), round(y)) for pin, (x, y) in pins.items()}
+
+
+# Transmission-gate switch cells
+SWITCH_PORTS = [("CLK", "in"), ("CLKB", "in"), ("A", "inout"), ("B", "inout"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+def transmission_gate(title, nmos_fingers, pmos_fingers, writer):
+    """The schematic of a switch cell that joins A and B while CLK is high and CLKB low: an nMOS and a pMOS in
+    parallel in 1 um fingers at the minimum length. The level above makes CLKB, once for every switch of a phase."""
+    sheet = Sheet(1.0, 0.13)
+
+    # Switch
+    sheet.mos("MN", "nmos", nmos_fingers, "B", "CLK", "A", "VSS")
+    sheet.mos("MP", "pmos", pmos_fingers, "B", "CLKB", "A", "VDD")
+
+    # Ports, title and notes
+    sheet.ports(SWITCH_PORTS)
+    return sheet.text([title, f"Written by {writer}; change the sizes there. A and B are joined while CLK is high "
+                              "and CLKB low."])

@@ -1,14 +1,14 @@
 comparator: DA comparator
 =========================
 
-``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
+``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. An enable input EN turns the first stage's tail off between conversions. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The drawn cell meets the rows comparator_offset, decision_time and kickback after extraction at every corner of the short form and of the full form. Its offset sigma is 1.85 mV at tt, within the design target of 2 mV. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
+The drawn cell with its enable meets the rows decision_time and kickback after extraction at the five corners of the short form, and the row comparator_offset at four of them. At tt_1v2 one of the 40 offset samples stops in ngspice, so that row is not measured there (see With the enable). Its offset sigma is 1.97 mV at tt, within the design target of 2 mV. The full form's figures below were taken on the cell before the enable. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
 
 Circuit
 -------
 
-While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's drains DP and DN at VSS and take the input pair's current, so M12 and M13 hold the latch outputs LP and LN at VDD, and the SR latch keeps the last decision. When CLKC rises, M4 and M5 let go, and DP and DN rise at rates set by the input. The drain that passes VDD - |VTP| first turns its hold device off and lets its latch output go, while the latch's nMOS tail M14 pulls both outputs down. The latch regenerates from that head start, the buffers M17 to M20 turn the falling output into a rising one, and the NOR latch M21 to M28 takes the decision. COMPP goes high when INP is above INN.
+While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's drains DP and DN at VSS and take the input pair's current, so M12 and M13 hold the latch outputs LP and LN at VDD, and the SR latch keeps the last decision. When CLKC rises, M4 and M5 let go, and DP and DN rise at rates set by the input. The drain that passes VDD - |VTP| first turns its hold device off and lets its latch output go, while the latch's nMOS tail M14 pulls both outputs down. The latch regenerates from that head start, the buffers M17 to M20 turn the falling output into a rising one, and the NOR latch M21 to M28 takes the decision. COMPP goes high when INP is above INN. EN high keeps the tail on, as described below.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - role
      - W (um), L (um)
    * - M1
-     - first-stage tail, always on
+     - first-stage tail, on while EN is high
      - 4, 0.13
    * - M2, M3
      - input pair, common centroid, 12 fingers of 4 um each
@@ -43,6 +43,9 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
    * - M15, M16
      - CLKC inverter for M4 and M5
      - 2 / 4, 0.13
+   * - M29, M30
+     - EN inverter, whose output ENB drives the gate of M1
+     - 1 / 2, 0.13
    * - M17 to M20
      - buffers, so that LP and LN see the same load whatever the SR latch holds
      - 2 / 4, 0.13
@@ -51,6 +54,13 @@ While CLKC is low the comparator is in reset. M4 and M5 hold the first stage's d
      - 2 / 4, 0.13
 
 The tail stays on through the reset, and its current flows to VSS through M4 and M5 then. A tail switched by CLKC let the tail node sag through the pair in reset, and recharging it took 100 to 150 ps of every decision. The hold devices must outlast the latch's pull until the drains have risen, or the latch decides on its own mismatch. Their width against M14 sets the balance between offset and speed (see Sizing).
+
+Enable
+~~~~~~
+
+EN switches the first stage's tail. The inverter M29 and M30 drives the gate of M1 with ENB, so that EN high turns the tail on and EN low turns it off. With the tail off, the drains DP and DN stay at VSS and the cell draws only leakage, as long as CLKC stays low. The top cell drives EN high from the fall of PHOP to the fall of PH2. The benches comp_offset, comp_delay and comp_noise tie EN to VDD, and ``tests/test_comp_offset.py`` and ``tests/test_comp_delay_noise.py`` fail on a bench deck that ties it elsewhere.
+
+You must hold CLKC low while EN is low. The latch still fires on each rise of CLKC, and with the drains at VSS the hold devices M12 and M13 keep LP and LN at VDD against M8, M9 and M14 for the whole clock-high time. The cell then draws more than in normal operation, 709 uA at tt against 498 uA (see Supply current).
 
 Ports
 -----
@@ -67,6 +77,9 @@ Ports
    * - CLKC
      - in
      - decides while high, in reset while low
+   * - EN
+     - in
+     - first-stage tail on while high and off while low, driven high by the top cell from the fall of PHOP to the fall of PH2
    * - COMPP, COMPN
      - out
      - decision, held by the SR latch through the reset; COMPP high for INP above INN
@@ -92,6 +105,9 @@ Benches
    * - comp_noise
      - the first stage's gain at its peak, its drains' level and slope, and the .noise density of a replica input device at that bias, combined into the input-referred noise of the pair and of the drains' reset, as the bench's header derives; and an AC drive of INP alone in reset
      - noise_v, first_stage_gain, input_capacitance_f
+   * - comp_current
+     - one transient with EN high until 20 ns and low after it, CLKC held low until 8 ns and after 32 ns and running as in comp_delay between them, and -5 and +5 mV in turn at the inputs, so that the SR latch flips at every decision. Each figure is the charge from VDD over its window divided by the window's length. A run whose decisions do not follow the inputs is void.
+     - supply_current_enabled_a (12 to 20 ns), supply_current_disabled_a (24 to 32 ns), supply_current_enabled_clock_low_a (4 to 8 ns), supply_current_disabled_clock_low_a (36 to 40 ns)
 
 The comp_delay bench reads two of its six decisions with the inputs floating on their 350 fF, as the virtual ground floats in the DA steps. A decision that the comparator's own kickback turns over within its window shows there as a wrong decision.
 
@@ -208,7 +224,7 @@ The figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schema
      - 3.56
      - 74.9
 
-The supply current is the average over one 2 ns step.
+The supply current is the average over one 2 ns step. With the enable, ``signoff sim signoff/residue_amp_short.toml comp_delay --corner tt --schematic`` on the working tree after commit 85cb187 with the enable added gives the same decision time, kickback and supply current at tt to the printed digit.
 
 .. figure:: pictures/comparator_delay.png
 
@@ -219,11 +235,13 @@ From 100 mV down to 0.2 mV the decision takes 0.19 to 0.25 ns longer. The rest o
 The drawn cell
 --------------
 
-The layout is a row stack of four regions, each in its own guard ring. From the bottom, they hold the pMOS half of the SR latch, then the nMOS devices of the latch, its tail, the buffers and the SR latch, then the pMOS devices from the buffers through the latch, the hold devices and the tail to the input pair and the CLKC inverter, and at the top the drain resets and the CLKC inverter's nMOS device. Every row is centred on the column of TAIL, and each net runs on one Metal3 column over all the rows that hold it. The two nets of each pair have their columns at mirrored places about TAIL, and an empty position keeps each latch and buffer node from the next column that moves while the latch decides, because neighbouring columns couple by about 0.1 fF per um. Each device of a cross-coupled pair has rows of its own. The cell is 11.4 um by 103.9 um (1,188 um2), clean in DRC and LVS.
+The layout is a row stack of four regions, each in its own guard ring. From the bottom, they hold the EN inverter's pMOS device and the pMOS half of the SR latch, then the nMOS devices of the latch, its tail, the buffers and the SR latch, then the pMOS devices from the buffers through the latch, the hold devices and the tail to the input pair and the CLKC inverter, and at the top the drain resets, the CLKC inverter's nMOS device and the EN inverter's nMOS device. Every row is centred on the column of TAIL, and each net runs on one Metal3 column over all the rows that hold it. The two nets of each pair have their columns at mirrored places about TAIL, and an empty position keeps each latch and buffer node from the next column that moves while the latch decides, because neighbouring columns couple by about 0.1 fF per um. Each device of a cross-coupled pair has rows of its own. The cell is 12.3 um by 107.9 um (1,325 um2), clean in DRC and LVS.
+
+The EN inverter takes the bottom row and the top row of the stack, where no column of a pair or of the latch runs, and EN and ENB have their columns at the left end beside VSS, away from the clock columns. A kick on ENB moves the tail's gate, and a row between the others lengthens every column that passes it. In probes, the inverter's pMOS device in the row of the CLKC inverter put a CLKB track beside INN, which turned decisions on floating inputs wrong, and a row of its own above the input pair lengthened DP's column beside CLKB's and moved the trip point.
 
 .. figure:: pictures/comparator_layout.png
 
-   The drawn comparator, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit 1fe36c4.
+   The drawn comparator before the enable, drawn by ``$PYTHON_EXE doc/scripts/layout_picture.py build/gds/comparator.gds doc/pictures/comparator_layout.png 200`` with KLayout at commit 1fe36c4.
 
 .. list-table::
    :header-rows: 1
@@ -244,12 +262,12 @@ The layout is a row stack of four regions, each in its own guard ring. From the 
      - 13.9, 14.0
      - 5.65
 
-``python3 doc/scripts/node_capacitance.py build/signoff/residue_amp.sim.comp_noise/netlists/comparator.spice lp,ln dp,dn xp,xn inp,inn`` printed the table from the netlist that ``signoff sim`` extracted at commit ea6089c. The stack of seven groups joined by Metal5 trunks that the cell had at commit eea3df4 put 40.3 and 36.3 fF on LP and LN.
+``python3 doc/scripts/node_capacitance.py build/signoff/residue_amp.sim.comp_noise/netlists/comparator.spice lp,ln dp,dn xp,xn inp,inn`` printed the table from the netlist that ``signoff sim`` extracted at commit ea6089c. The cell with the enable gives the same figures to the printed digit, from the netlist that ``signoff run signoff/residue_amp_short.toml --only drc,lvs,pex`` leaves in ``build/signoff/residue_amp_short/netlists/comparator.spice``, and carries 43.6 fF of wiring on EN and 31.3 fF on ENB. The stack of seven groups joined by Metal5 trunks that the cell had at commit eea3df4 put 40.3 and 36.3 fF on LP and LN.
 
 Extracted results
 -----------------
 
-The decision time, kickback, noise and input capacitance come from ``signoff sim signoff/residue_amp.toml comp_delay`` and ``signoff sim signoff/residue_amp.toml comp_noise`` at commit ea6089c.
+The decision time, kickback, noise and input capacitance of the cell before the enable come from ``signoff sim signoff/residue_amp.toml comp_delay`` and ``signoff sim signoff/residue_amp.toml comp_noise`` at commit ea6089c.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +351,92 @@ The decision time, kickback, noise and input capacitance come from ``signoff sim
      - 76.8
 
 The decision_time row (at most 0.9 ns) holds with 93 ps to spare at ss_hot, and the kickback row (at most 0.05 mV) by a factor of 200. The trip point without mismatch lies 0.8 to 1.3 mV below zero at every corner. The extraction gives DN 0.4 fF more wiring and 0.37 um2 more drain junction than DP. In a probe of an earlier layout, evening out such differences on DP and DN removed most of the trip point's offset.
+
+With the enable
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/residue_amp_short.toml comp_delay --corner C -j 3`` and ``signoff sim signoff/residue_amp_short.toml comp_offset --corner C -j 3``, which runs the row's 40 samples, give these figures at each corner C of the short form, on the working tree after commit 85cb187 with the enable added. ``--samples 40`` at tt gives the same sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision_time (ns)
+     - kickback (uV)
+     - trip point (mV)
+     - supply current (uA)
+     - offset sigma (mV)
+     - offsets (mV)
+   * - tt
+     - 0.620
+     - 0.102
+     - -1.000
+     - 515
+     - 1.97
+     - -5.03 to +3.71
+   * - ss_hot
+     - 0.811
+     - 0.047
+     - -0.975
+     - 478
+     - 1.85
+     - -4.80 to +3.31
+   * - ss_cold
+     - 0.727
+     - 0.100
+     - -1.050
+     - 454
+     - 1.89
+     - -5.40 to +3.23
+   * - ff_hot
+     - 0.519
+     - 0.219
+     - -0.869
+     - 607
+     - 2.00
+     - -4.27 to +3.84
+   * - tt_1v2
+     - 0.489
+     - 0.176
+     - -1.050
+     - 640
+     - not measured
+     - -4.93 to +3.86 (39 samples)
+
+Against the cell before the enable, the supply current moves by less than 1 uA and the kickback by at most 8 nV. The trip point moves by 50 uV at ss_cold and by 13 uV at ff_hot, and not at the other three corners. The decision time is 2.3 to 4.3 ps longer at tt, ss_hot and tt_1v2 and 0.5 ps shorter at ff_hot. At ss_cold it reads 22 ps shorter, because the timed decisions sit about the lower centre. Timed by hand about the same centre, the cell with the enable takes 4.8 to 7.4 ps longer there too. The decision_time row holds with 89 ps to spare at ss_hot.
+
+The offset sigma is 0.12 to 0.16 mV higher than in the table of the full form (see Offset) at the four corners where it is measured. The extraction numbers the devices anew, so each seed draws the mismatch of other devices, and the 40 samples are a new draw. The spread between draws is larger than the change. With ``--seed 2``, the same run at tt gives 1.84 mV on the cell with the enable and 2.26 mV on the cell before it. A hand run of comp_offset without mismatch reads -1.078 mV on both cells. At tt_1v2 the transient of sample 24 stops at 12.4 ns with a time step that ngspice cannot shrink further at LP, so the row is not measured there. The same deck with reltol 1e-5 or method=trap reads -0.371 mV for that sample, which with the other 39 gives a sigma of 2.01 mV. These are hand runs, not a figure of the row.
+
+Supply current
+--------------
+
+comp_current gives these figures on the extracted cell. It has no [[bench]] entry in the configuration yet, so its deck ran by hand in a copy of the run folder ``DIR/spec/comp_delay/C`` that ``signoff sim signoff/residue_amp_short.toml comp_delay --corner C --out DIR`` leaves, with the lines after the cell's include replaced by ``build/bench/comp_current.spice`` without its own comparator, as ``SPICE_USERINIT_DIR=DIR/spice ngspice -b run.sp``, on the working tree after commit 85cb187 with the enable added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - EN high (uA)
+     - EN low (uA)
+     - EN high, CLKC low (uA)
+     - EN low, CLKC low (uA)
+   * - tt
+     - 498
+     - 709
+     - 334
+     - 0.10
+   * - ss_hot
+     - 459
+     - 534
+     - 273
+     - 0.15
+   * - ff_hot
+     - 575
+     - 766
+     - 483
+     - 0.41
+
+With EN low and CLKC low, the cell draws only leakage, which still falls through the window from 36 to 40 ns, so the figure bounds the settled leakage from above. With EN low and CLKC running, it draws more than in operation (see Enable). With EN high and CLKC low, the current is the tail's. On the schematic at tt, M1's drain current at the operating point (``@n.xdut.xm1.nsg13_lv_pmos[ids]`` under ``--schematic``) is 333.7 uA, as the bench's figure for that window is. The current with EN high lies within 4 % of comp_delay's supply current at tt, 498 against 515 uA, which comp_delay averages over one step with inputs of 0.2 mV.
 
 Offset
 ------
@@ -459,6 +563,10 @@ What is not done
 
 - The stretch row comparator_noise is missed at every corner, by a factor of 1.5 to 2.0 on the drawn cell.
 - The inputs load the virtual ground with about 71 fF each, which lowers beta below the plan's 0.17 (see Input capacitance).
-- The offset sigma is 2.06 mV at fs, just above the design target of 2 mV (see Offset).
+- The offset sigma is 2.06 mV at fs, just above the design target of 2 mV (see Offset). With the enable it is 2.00 mV at ff_hot, and 2.01 mV at tt_1v2 with one sample from a hand run (see With the enable).
+- At tt_1v2 sample 24 of comp_offset stops in ngspice on the cell with the enable, so the row comparator_offset is not measured at that corner.
+- The full form has not been run on the cell with the enable.
+- comp_current has no [[bench]] entry and ran by hand.
+- With EN low, the cell draws less only while CLKC stays low (see Enable).
 - With mismatch, 3 of 40 samples at ss_cold take 0.901 to 0.956 ns to decide 0.2 mV, past the 0.9 ns that the decision_time row allows without mismatch (see Decisions with mismatch).
 - One extracted offset run takes about 11 s against its budget of 2 s.

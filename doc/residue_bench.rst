@@ -67,7 +67,7 @@ The run holds six conversions. The ideal sub-ADC of the bench sets UP0, UP1 and 
      - +3
      - 0
 
-After the sixth read, at 299 ns, the phases stop with PH2 and CLAMP high. TOGGLE rises at 301 ns and inverts D0, and the bench reads the step at 300.9 ns and 306 ns. Each output carries a 150 fF next-stage load.
+After the sixth read, at 299 ns, the phases stop with PH2 and CLAMP high. TOGGLE rises at 308 ns and inverts D0, and the transient ends at 319 ns. Each output carries a 150 fF next-stage load.
 
 Figures
 -------
@@ -95,14 +95,60 @@ The bench reads the virtual ground Vx = VXP - VXN and the op-amp outputs OAP and
      - the largest distance of Vx at the rising edge of CLKC after each of the first seven steps from the value that the code of that moment settles to, in LSB
    * - opamp_excursion_v
      - the largest distance of OAP or OAN from VCMO while CLAMP holds them, in the last nanosecond of PH1 and from the first comparator clock to the end of PH2
+   * - supply_current_a
+     - the average current that the VDD source delivers from 0 to 300 ns, over the six conversions, as a positive number
 
-A toggle that moves the code by other than one, or whose step at Vx or at the output lies outside 0.5 to 2 times its design value (0.2 mV and 1.25 mV), or steps the wrong way, voids the run. The bench then prints an error line and no figure.
+A toggle that moves the code by other than one, or whose step at Vx or at the output lies outside 0.5 to 2 times its design value (0.2 mV and 1.25 mV), or steps the wrong way, voids the run. So does a Vx that has not settled on either side of the toggle. The bench then prints an error line and no figure.
+
+The project row step_settling in ``signoff/residue_amp.design.toml`` limits one of these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - cell
+   * - step_settling
+     - residue.step_settling_lsb
+     - at most 0.25 LSB
+     - residue_amp
 
 The value that a code settles to is the read value moved by the code difference times lsb_v. The C-DAC's weight errors therefore count in step_settling_lsb along with the settling.
 
 The clamp closes 0.5 ns after PHOP opens, and until then the op-amp outputs still hold the residue by design. opamp_excursion_v therefore leaves out the 1.5 ns from PHOP's fall to the first comparator clock, which the timing gives to the clamp's transition. It also leaves out PH1 before its last nanosecond, where each new input kicks the virtual ground and a clamp of finite strength lets the op-amp follow. The last nanosecond shows whether the next amplification starts from VCMO, and the DA steps show the movement of design review R12.
 
+The bench's IREF source runs from the VDD node into the cell, so supply_current_a includes its 10 uA, as the op-amp's supply current in ``ota_ac`` does. The SA logic and the other sources of the bench draw nothing from VDD.
+
 The bench also prints, for each conversion N, vin_v_N, reference_code_N, code_N, vx_v_N, vout_v_N and output_error_v_N.
+
+LSB toggle
+----------
+
+The toggle reaches Vx through the same slow mode as the DA steps (design review T1). A step at the output reaches Vx at once through the feedback unit, while each sampling unit's bottom plate is still held only by its own parasitic, so Vx first takes 1.79 times its settled step on the stand-in's sizes. Vx then relaxes as the reference switches recharge the plates, with a time constant of R (Cb + Cu Cx / (3 Cu + Cx)). Here R is the reference switch, Cb the 10 fF bottom-plate parasitic, Cu the 60.5 fF unit and Cx the rest of the virtual ground, 158 fF on the stand-in. That is 38 fF times R, or 0.47 ns at 12.4 kOhm, so 0.79 LSB of the toggle settles with that time constant.
+
+The bench therefore reads each side of the toggle about 10 ns after the D lines move. The last DA step moves them near 297.7 ns and the toggle near 308.1 ns. It also reads Vx 2 ns before each of these reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read
+     - time
+     - after the D lines move
+   * - before the toggle, settle check
+     - 305.9 ns
+     - 8.2 ns
+   * - before the toggle, Vx, output and code
+     - 307.9 ns
+     - 10.2 ns
+   * - after the toggle, settle check
+     - 316 ns
+     - 7.9 ns
+   * - after the toggle, Vx, output and code
+     - 318 ns
+     - 9.9 ns
+
+At 12.4 kOhm the reads come 21 time constants after the step and leave less than 1e-9 LSB. The run is void when the two reads on either side differ by more than 0.01 of the design LSB (2 uV). For a mode of the toggle's 0.79 LSB, a time constant of up to 2 ns passes this check and leaves at most 0.005 LSB in the read, and one from about 2.1 ns to 150 ns voids the run. The later toggle adds 12 ns of quiet transient, which the step control crosses in steps of 100 ps.
 
 SA logic
 --------
@@ -152,7 +198,9 @@ From the 50 % point of CLKC's fall to the 50 % point of a D line, this gives 130
 Stand-in
 --------
 
-The stand-in ``tests/cases/residue/residue_amp.spice`` has the ports of ``residue_amp`` and the architecture's sizes. Each side has four MDAC units of 60.5 fF, each with its own input switch, 110 fF of op-amp, comparator and wiring capacitance on the virtual ground (a beta of 0.172), and a C-DAC of 256 units of 4.1 fF and a termination unit behind a 47.1 fF attenuation capacitor. Switches are smooth conductances of 10 Ohm. The op-amp has one pole, and its pole node and outputs are held at VCMO while CLAMP is high. The comparator samples Vx at each rising edge of CLKC against a trip point and holds its decision. It is a test input and never part of a signed-off cell.
+The stand-in ``tests/cases/residue/residue_amp.spice`` has the ports of ``residue_amp`` and the architecture's sizes. Each side has four MDAC units of 60.5 fF, each with its own input switch, 110 fF of op-amp, comparator and wiring capacitance on the virtual ground (a beta of 0.172), and a C-DAC of 256 units of 4.1 fF and a termination unit behind a 47.1 fF attenuation capacitor. Each of the three sampling units has a bottom-plate parasitic of 10 fF to VSS, so that during the DA steps its plate is held only through its reference switch, as in the model of design review T1. Switches are smooth conductances, of 10 Ohm where no parameter sets them. The op-amp has one pole, and its pole node and outputs are held at VCMO while CLAMP is high. The comparator samples Vx at each rising edge of CLKC against a trip point and holds its decision. It is a test input and never part of a signed-off cell.
+
+The stand-in's sources are behavioural and draw no current from VDD, so supply_current_a reads the bench's IREF alone there. The figure is checked on the drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +214,12 @@ The stand-in ``tests/cases/residue/residue_amp.spice`` has the ports of ``residu
    * - ron_feedback
      - 50 Ohm
      - PH2 feedback switch
+   * - ron_reference
+     - 10 Ohm
+     - each PH2 reference switch, from VREFP, VREFN or VCMO to a sampling unit's bottom plate
    * - tau_input
      - 0.5 ns
-     - time constant of each unit with its input switch
+     - time constant of each unit with its input switch, the bottom-plate parasitic included
    * - offset1 to offset6
      - 0
      - comparator trip point in each conversion
@@ -185,7 +236,7 @@ The stand-in ``tests/cases/residue/residue_amp.spice`` has the ports of ``residu
 Results on the stand-in
 -----------------------
 
-All figures come from ``python3 -m pytest -q -s tests/test_residue_bench.py`` at commit de53549, at 1.08 V.
+All figures come from ``python3 -m pytest -q -s tests/test_residue_bench.py`` at 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +245,7 @@ All figures come from ``python3 -m pytest -q -s tests/test_residue_bench.py`` at
      - result
      - check
    * - nominal
-     - within_lsb 1, spread_lsb 0.962, charge_balance_lsb 0.481
+     - within_lsb 1, spread_lsb 0.963, charge_balance_lsb 0.481
      - charge_balance_lsb is half of spread_lsb within 5 %, because each output error is its final Vx divided by beta; on the Vx LSB it would read 2.80 and fail the row (design review R14)
    * - nominal, LSB
      - lsb_v 0.2215 mV, lsb_out_v 1.2885 mV
@@ -215,8 +266,23 @@ All figures come from ``python3 -m pytest -q -s tests/test_residue_bench.py`` at
      - within_lsb 1, charge_balance_lsb 14.35
      - the virtual ground misses the error and the output shows it
    * - feedback switch 50 Ohm and 12.4 kOhm (design review R10)
-     - step_settling_lsb 0.018 and 12.479
-     - under and over 0.25
+     - step_settling_lsb 0.013 and 12.588
+     - pass and fail the row step_settling
+   * - reference switches 1 kOhm and 12.4 kOhm (design review T1)
+     - step_settling_lsb 0.018 and 9.230
+     - pass and fail the row step_settling
+   * - reference switches 12.4 kOhm, LSB
+     - lsb_v 0.2215 mV, lsb_out_v 1.2885 mV
+     - the hand values within 5 %
+   * - reads on one side of the toggle moved to 0.2 and 0.4 ns after the D lines move, reference switches 12.4 kOhm
+     - Vx moves by 42.5 uV before and 43.4 uV after the toggle, run void
+     - no figure printed
+   * - the same reads, reference switches 10 Ohm
+     - lsb_v 0.2215 mV and 0.2214 mV, lsb_out_v 1.2885 mV
+     - the hand values within 5 %, so the check voids only an unsettled Vx
+   * - nominal, supply current
+     - supply_current_a 10.0000 uA
+     - IREF's 10 uA within 0.1 %
    * - bit-0 units driven the wrong way
      - steps of -0.2215 mV and -1.2885 mV, run void
      - no figure printed
@@ -236,7 +302,7 @@ The nominal spread of 0.96 LSB is where the six residues happen to leave their f
 Run time
 --------
 
-One run of the bench on the stand-in takes 2.1 s on one core (the nominal case of the test above), of which about 1.3 s is the evaluation of the stand-in's behavioural sources. The extracted top cell will set the bench's time in the specification, against a budget of 40 s a run.
+One run of the bench on the stand-in takes 2.0 s on one core (the nominal case of the test above), of which about 1.3 s is the evaluation of the stand-in's behavioural sources. The extracted top cell will set the bench's time in the specification, against a budget of 40 s a run.
 
 What is not run yet
 -------------------

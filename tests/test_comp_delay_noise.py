@@ -84,6 +84,12 @@ def decks():
         body, cell = split_deck(text, "comparator", path)
         assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{name}.spice has no xdut of comparator"
         ports = subcircuit_ports(cell, "comparator", f"{name}.spice")
+
+        # Check that the deck holds the comparator's EN high, which keeps the first-stage tail on
+        nets = re.search(r"(?im)^xdut\s+(.*)$", body)[1].split()[:-1]
+        assert "EN" in ports and len(nets) == len(ports), f"{name}.spice: xdut does not match the ports {ports}"
+        enable = nets[ports.index("EN")]
+        assert enable.upper() == "VDD", f"{name}.spice ties the comparator's EN to {enable}, not VDD"
         print(f"comp_delay: {name}.spice without its comparator, whose ports are {' '.join(ports)}", flush=True)
         found[name] = Deck(name, body, ports, cell)
     return found

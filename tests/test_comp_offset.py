@@ -59,6 +59,9 @@ FIRST_HIGH = "let first = 1"
 MOST = "let most = 60"
 FEW = "let most = 10"
 
+# Net that every bench ties the comparator's EN to, so that the first-stage tail stays on
+ENABLE_NET = "VDD"
+
 # Bench log lines
 DECISION = re.compile(r"(?m)^comp_offset: decision (\d+) for search (-?\d+) at (\S+) V is (-?\d+)$")
 
@@ -90,6 +93,7 @@ def deck():
     body, cell = split_deck(path.read_text(), "comparator", path)
     ports = subcircuit_ports(cell, "comparator", f"{BENCH}.spice")
     assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{BENCH}.spice has no xdut of comparator"
+    check_enable(body, ports, f"{BENCH}.spice")
     assert re.search(r"(?im)^\s*alter\s+vsetting\s+dc\b", body), f"{BENCH}.spice sets no probe on Vsetting"
     assert re.search(r"(?im)^\s*stop\s+when\s+time\b", body), f"{BENCH}.spice never pauses its transient"
     assert body.count(FIRST_LOW) == 1, f"{BENCH}.spice does not force its first decision low in one line"
@@ -98,6 +102,20 @@ def deck():
         assert body.count(setting) == 1, f"{BENCH}.spice does not hold the line {setting!r} that the tests assume"
     print(f"{BENCH}: {BENCH}.spice without its comparator, whose ports are {' '.join(ports)}")
     return Deck(body, ports)
+
+
+def check_enable(body, ports, where):
+    """Raise unless the deck's xdut ties the comparator's EN to VDD. EN low or open leaves the first-stage tail off
+    or floating, and the bench would measure a comparator that the top cell never runs."""
+    match = re.search(r"(?im)^xdut\s+(.*)$", body)
+    if not match:
+        raise BenchError(f"{where} has no xdut")
+    nets = match[1].split()[:-1]
+    if len(nets) != len(ports) or "EN" not in ports:
+        raise BenchError(f"{where}: xdut has {len(nets)} nets for the comparator's ports {' '.join(ports)}")
+    net = nets[ports.index("EN")]
+    if net.upper() != ENABLE_NET:
+        raise BenchError(f"{where}: xdut ties the comparator's EN to {net}, not {ENABLE_NET}")
 
 
 def write_deck(folder, stand_in, body):
@@ -289,6 +307,29 @@ def test_decision_limit_voids_the_run(deck, tmp_path):
     print(f"{BENCH}: the ideal stand-in on a copy of the deck that allows 10 decisions must give no offset")
     with pytest.raises(BenchError, match="did not end within") as caught:
         simulate(deck, "ideal", tmp_path, few=True)
+    print(f"  {caught.value}")
+
+
+# Enable
+@pytest.mark.parametrize("net", ["VSS", "net1"], ids=["tied low", "unconnected"])
+def test_enable_off_is_caught(deck, net):
+    print(f"{BENCH}: a copy of the deck with the comparator's EN on {net} must be refused")
+
+    # Put EN on another net in the instance line
+    # xschem names the net of an open pin netN, which no other line of the deck holds.
+    index = deck.ports.index("EN")
+
+    def moved(match):
+        nets = match[2].split()
+        nets[index] = net
+        return match[1] + " ".join(nets) + match[3]
+
+    body, count = re.subn(r"(?im)^(xdut\s+)(.*?)(\s+comparator\s*)$", moved, deck.body)
+    assert count == 1, f"{BENCH}.spice has no single xdut line to change"
+
+    # Check that the deck's check refuses the copy
+    with pytest.raises(BenchError, match=f"EN to {net}") as caught:
+        check_enable(body, deck.ports, "the copy")
     print(f"  {caught.value}")
 
 

@@ -14,6 +14,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 STAND_IN = REPOSITORY / "tests" / "cases" / "residue" / "residue_amp.spice"
 DECK = REPOSITORY / "build" / "bench" / "residue.spice"
 LIMITS = REPOSITORY / "signoff" / "residue_amp_short.limits.toml"
+DESIGN = REPOSITORY / "signoff" / "residue_amp.design.toml"
 
 # Bench supply, as signoff sets it at the tt corner
 VDD = 1.08
@@ -29,13 +30,17 @@ OUTPUT_WIRING_F = 50e-15
 NEXT_STAGE_F = 150e-15
 REFERENCE_V = 0.4
 PH1E_OPENS_S = 16.5e-9
+IREF_A = 10e-6
+
+# Read pairs on each side of the LSB toggle, as the bench takes them, and moved to 0.2 and 0.4 ns after the
+# D lines step, the last DA step of the 12.4 kOhm run near 297.7 ns and the toggle near 308.1 ns
+EARLY_READS = {"before": {"at=305.9n": "at=297.9n", "at=307.9n": "at=298.1n"},
+               "after": {"at=316n": "at=308.3n", "at=318n": "at=308.5n"}}
 
 # Agreement with the hand values
 LSB_TOLERANCE = 0.05
 SHIFT_TOLERANCE = 0.01
-
-# Settling row of the issue, in LSB
-STEP_SETTLING_LIMIT = 0.25
+SUPPLY_TOLERANCE = 0.001
 
 # Longest make or ngspice run, in seconds
 TIMEOUT = 60
@@ -73,12 +78,19 @@ def deck():
 def stand_in(**settings):
     """The stand-in's text with some of its parameters set."""
     text = STAND_IN.read_text()
+
+    # Set them on the residue_amp line only
+    # The MDAC sides take some of the same names from it, so a search of the whole text would set theirs.
+    header = re.search(r"(?im)^\.subckt\s+residue_amp\b.*(?:\n\+.*)*", text)
+    if not header:
+        raise BenchError("the stand-in has no .subckt residue_amp")
+    line = header[0]
     for name, value in settings.items():
-        pattern = rf"(?im)^(\+.*\b{name}=)\S+"
-        if not re.search(pattern, text):
+        pattern = rf"(?i)(\b{name}=)\S+"
+        if not re.search(pattern, line):
             raise BenchError(f"the stand-in has no parameter {name}")
-        text = re.sub(pattern, lambda match: f"{match[1]}{value}", text, count=1)
-    return text
+        line = re.sub(pattern, lambda match: f"{match[1]}{value}", line, count=1)
+    return text[:header.start()] + line + text[header.end():]
 
 
 def write_deck(folder, stand_in_text, deck_text):
@@ -102,6 +114,14 @@ def run(deck, folder, stand_in_text=None, deck_text=None, **settings):
     shown = ", ".join(f"{name}={value}" for name, value in settings.items()) or "nominal"
     print(f"residue: stand-in, {shown}", flush=True)
     return run_ngspice(folder, TIMEOUT)
+
+
+def design_limit(name, figure_name):
+    """The max of a project row of the design file."""
+    rows = [row for row in tomllib.loads(DESIGN.read_text()).get("spec", []) if row.get("name") == name]
+    assert rows and rows[0].get("max") is not None, f"{DESIGN} has no {name} row with a max"
+    assert rows[0].get("figure") == figure_name, f"{DESIGN}: {name} judges {rows[0].get('figure')}"
+    return rows[0]["max"]
 
 
 def limit(name):
@@ -130,6 +150,15 @@ def hand_lsb():
     return 2 * virtual_step, 2 * output_step
 
 
+def check_lsb_against_hand(figures, where):
+    """Fail unless lsb_v and lsb_out_v lie within LSB_TOLERANCE of their hand values."""
+    virtual, output = hand_lsb()
+    for name, hand in (("lsb_v", virtual), ("lsb_out_v", output)):
+        measured = figure(figures, name, where)
+        print(f"residue: {where}, {name} {measured * 1e3:.4f} mV against {hand * 1e3:.4f} mV by hand")
+        assert abs(measured / hand - 1) < LSB_TOLERANCE, f"{where}: {name} {measured:.4g} V against {hand:.4g} V"
+
+
 def reference_code(vin):
     """The ideal sub-ADC's code for a differential input."""
     return max(-3, min(3, round(vin / 0.1)))
@@ -138,6 +167,19 @@ def reference_code(vin):
 @pytest.fixture(scope="module")
 def nominal(deck, tmp_path_factory):
     return read_figures(run(deck, tmp_path_factory.mktemp("nominal")))
+
+
+@pytest.fixture(scope="module")
+def reference_switch(deck, tmp_path_factory):
+    """The figures on a stand-in with reference switches of a given resistance, each run once for the module."""
+    runs = {}
+
+    def figures(resistance):
+        if resistance not in runs:
+            folder = tmp_path_factory.mktemp(f"ron_reference_{resistance}")
+            runs[resistance] = read_figures(run(deck, folder, ron_reference=resistance))
+        return runs[resistance]
+    return figures
 
 
 # Nominal
@@ -165,11 +207,7 @@ def test_nominal_run(nominal):
 
 
 def test_lsb_against_hand(nominal):
-    virtual, output = hand_lsb()
-    for name, hand in (("lsb_v", virtual), ("lsb_out_v", output)):
-        measured = figure(nominal, name, "nominal")
-        print(f"residue: {name} {measured * 1e3:.4f} mV against {hand * 1e3:.4f} mV by hand")
-        assert abs(measured / hand - 1) < LSB_TOLERANCE, f"nominal: {name} {measured:.4g} V against {hand:.4g} V"
+    check_lsb_against_hand(nominal, "nominal")
 
 
 def test_conversion_against_hand(nominal):
@@ -253,9 +291,55 @@ def test_input_short_of_final(deck, tmp_path):
 def test_feedback_switch(deck, tmp_path, resistance):
     figures = read_figures(run(deck, tmp_path, ron_feedback=resistance))
     settling = figure(figures, "step_settling_lsb", f"ron_feedback {resistance}")
-    print(f"  step_settling_lsb {settling:.3f} against {STEP_SETTLING_LIMIT}")
-    assert (settling < STEP_SETTLING_LIMIT) == (resistance == "50"), \
+    row = design_limit("step_settling", "residue.step_settling_lsb")
+    print(f"  step_settling_lsb {settling:.3f} against {row}")
+    assert (settling < row) == (resistance == "50"), \
         f"ron_feedback {resistance}: step_settling_lsb {settling:.3f}"
+
+
+# Reference switches, design review T1
+@pytest.mark.parametrize("resistance", ["1k", "12.4k"])
+def test_reference_switch(reference_switch, resistance):
+    figures = reference_switch(resistance)
+    settling = figure(figures, "step_settling_lsb", f"ron_reference {resistance}")
+    row = design_limit("step_settling", "residue.step_settling_lsb")
+    print(f"  step_settling_lsb {settling:.3f} against {row}")
+    assert (settling < row) == (resistance == "1k"), \
+        f"ron_reference {resistance}: step_settling_lsb {settling:.3f}"
+
+
+def test_toggle_read_after_settling(reference_switch):
+    # Check the LSB toggle on reference switches of 12.4 kOhm, whose bottom plates settle slowest
+    check_lsb_against_hand(reference_switch("12.4k"), "ron_reference 12.4k")
+
+
+@pytest.mark.parametrize("resistance", ["10", "12.4k"])
+@pytest.mark.parametrize("side", ["before", "after"])
+def test_early_toggle_read(deck, tmp_path, side, resistance):
+    # Move the read pair on one side of the toggle to just after the D lines step
+    text = deck
+    for late, early in EARLY_READS[side].items():
+        text, count = re.subn(rf"\b{re.escape(late)}(?=\s|$)", early, text)
+        assert count > 0, f"the deck reads nothing {late}"
+    print(f"residue: reads {side} the toggle moved to {', '.join(EARLY_READS[side].values())}")
+
+    # Check that the slow plates void the run and the fast ones still measure the LSB
+    if resistance == "12.4k":
+        with pytest.raises(BenchError, match="still moves") as caught:
+            run(deck, tmp_path, deck_text=text, ron_reference=resistance)
+        print(f"  {caught.value}")
+    else:
+        figures = read_figures(run(deck, tmp_path, deck_text=text, ron_reference=resistance))
+        check_lsb_against_hand(figures, f"early reads, ron_reference {resistance}")
+
+
+# Supply current
+def test_supply_current_counts_iref(nominal):
+    # Check that the stand-in's figure is the bench's IREF alone
+    # The stand-in's behavioural sources draw nothing from VDD, and IREF runs from the VDD node into the cell.
+    current = figure(nominal, "supply_current_a", "nominal")
+    print(f"residue: supply_current_a {current * 1e6:.4f} uA against IREF {IREF_A * 1e6:g} uA")
+    assert abs(current / IREF_A - 1) < SUPPLY_TOLERANCE, f"nominal: supply_current_a {current:.4g} A"
 
 
 # Op-amp outputs, design review R12

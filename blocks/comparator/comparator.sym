@@ -20,6 +20,9 @@ T {INN} -95 -168 0 0 0.2 0.2 {}
 B 5 -182.5 -122.5 -177.5 -117.5 {name=CLKC dir=in}
 L 7 -180 -120 -100 -120 {}
 T {CLKC} -95 -128 0 0 0.2 0.2 {}
+B 5 -182.5 -82.5 -177.5 -77.5 {name=EN dir=in}
+L 7 -180 -80 -100 -80 {}
+T {EN} -95 -88 0 0 0.2 0.2 {}
 B 5 177.5 -42.5 182.5 -37.5 {name=COMPP dir=out}
 L 7 100 -40 180 -40 {}
 T {COMPP} 55 -48 0 0 0.2 0.2 {}

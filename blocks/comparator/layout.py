@@ -12,15 +12,16 @@ from cleat.primitives.row_stack import row_stack
 from cleat.recipe import region
 
 CELL = "comparator"
-PORTS = ["INP", "INN", "CLKC", "COMPP", "COMPN", "VDD", "VSS"]
+PORTS = ["INP", "INN", "CLKC", "EN", "COMPP", "COMPN", "VDD", "VSS"]
 
 # Regions from the bottom up, each letter one schematic device and D the dummy letter. The latch's nodes LP and
 # LN are on the adjacent rows of the two middle regions, the drains DP and DN between the input pair, the holds
 # and the resets at the top, and the SR latch at the bottom. Each pair of matched devices is in common centroid.
 # The two devices of a cross-coupled pair take rows of their own, in the order ABBA, because a row that holds
-# both couples LP to LN along all of its tracks.
-SR_P = {"Q": "M21", "R": "M22", "S": "M25", "U": "M26"}
-SR_P_ROWS = ["SUUSSUUS", "QRRQQRRQ"]
+# both couples LP to LN along all of its tracks. The enable inverter, G in both regions, takes the bottom row and
+# the top one, so that no column of a pair or of the latch grows longer.
+SR_P = {"Q": "M21", "R": "M22", "S": "M25", "U": "M26", "G": "M30"}
+SR_P_ROWS = ["GG", "SUUSSUUS", "QRRQQRRQ"]
 LATCH_N = {"Q": "M23", "R": "M24", "S": "M27", "U": "M28", "T": "M14", "A": "M8", "B": "M9", "X": "M17",
            "Y": "M19"}
 LATCH_N_ROWS = ["QQRRSSUU", "TTTTTTTT", "AAAA", "BBBB", "BBBB", "AAAA", "XX", "YY"]
@@ -29,14 +30,15 @@ LATCH_P = {"X": "M18", "Y": "M20", "A": "M6", "B": "M7", "P": "M12", "N": "M13",
 LATCH_P_ROWS = ["XXXX", "YYYY", "AA", "BB", "BB", "AA", "NNPPPPPPNN", "PPNNNNNNPP", "TTTT", "DFEEFFEEFFEEFD",
                 "DEFFEEFFEEFFED", "CCCC"]
 PAIR_DUMMIES = ["MD1", "MD2", "MD3", "MD4"]
-RESETS = {"P": "M4", "C": "M15", "N": "M5"}
-RESETS_ROWS = ["PPPNNN", "CC"]
+RESETS = {"P": "M4", "C": "M15", "N": "M5", "G": "M29"}
+RESETS_ROWS = ["PPPNNN", "GCC"]
 
 # Columns from left to right, the two nets of each pair at mirrored places about TAIL. An empty position (None)
 # keeps each node of the latch and the buffers from the next column that moves while the latch decides, because
-# columns beside each other couple by about 0.1 fF per um.
-COLUMNS = ["VSS", "VDD", "XP", None, "COMPP", "CLKB", None, "LP", None, "DP", "INP", "TAIL", "INN", "DN", None, "LN",
-           None, "LT", "COMPN", None, "XN", "CLKC"]
+# columns beside each other couple by about 0.1 fF per um. EN and ENB take the left end beside VSS, away from the
+# clock columns, because a kick on ENB moves the tail's gate.
+COLUMNS = ["ENB", "EN", "VSS", "VDD", "XP", None, "COMPP", "CLKB", None, "LP", None, "DP", "INP", "TAIL", "INN", "DN",
+           None, "LN", None, "LT", "COMPN", None, "XN", "CLKC"]
 
 
 def schematic():

@@ -24,7 +24,7 @@ PAIR_LENGTH_UM = 0.2
 FINGER_UM = 1.0
 LENGTH_UM = 0.13
 
-PORTS = [("INP", "in"), ("INN", "in"), ("CLKC", "in"), ("COMPP", "out"), ("COMPN", "out"), ("VDD", "inout"),
+PORTS = [("INP", "in"), ("INN", "in"), ("CLKC", "in"), ("EN", "in"), ("COMPP", "out"), ("COMPN", "out"), ("VDD", "inout"),
          ("VSS", "inout")]
 
 
@@ -32,9 +32,10 @@ def schematic():
     sheet = Sheet(FINGER_UM, LENGTH_UM)
 
     # First stage: pMOS tail, input pair, drains held at VSS in reset
-    # Keep the tail on in reset too. Its current then flows to VSS through M4 and M5, but the tail node no
-    # longer sags through the pair in reset and needs no recharge at the rise of CLKC, which saves 100 to 150 ps.
-    sheet.mos("M1", "pmos", 4, "TAIL", "VSS", "VDD", "VDD")
+    # Keep the tail on in reset too while EN is high. Its current then flows to VSS through M4 and M5, but the
+    # tail node no longer sags through the pair in reset and needs no recharge at the rise of CLKC, which saves
+    # 100 to 150 ps. EN low turns the tail off, and the cell then draws only leakage.
+    sheet.mos("M1", "pmos", 4, "TAIL", "ENB", "VDD", "VDD")
     sheet.mos("M2", "pmos", PAIR_FINGERS, "DP", "INP", "TAIL", "VDD", length_um=PAIR_LENGTH_UM, width_um=PAIR_FINGER_UM)
     sheet.mos("M3", "pmos", PAIR_FINGERS, "DN", "INN", "TAIL", "VDD", length_um=PAIR_LENGTH_UM, width_um=PAIR_FINGER_UM)
     sheet.mos("M4", "nmos", 3, "DP", "CLKB", "VSS", "VSS")
@@ -59,6 +60,10 @@ def schematic():
     sheet.mos("M12", "pmos", 10, "LP", "DP", "VDD", "VDD", width_um=2.0)
     sheet.mos("M13", "pmos", 10, "LN", "DN", "VDD", "VDD", width_um=2.0)
     sheet.mos("M14", "nmos", 8, "LT", "CLKC", "VSS", "VSS")
+
+    # Enable complement for the tail's gate
+    sheet.mos("M29", "nmos", 1, "ENB", "EN", "VSS", "VSS")
+    sheet.mos("M30", "pmos", 2, "ENB", "EN", "VDD", "VDD")
 
     # Clock complement
     sheet.mos("M15", "nmos", 2, "CLKB", "CLKC", "VSS", "VSS")
@@ -85,7 +90,7 @@ def schematic():
     return sheet.text([
         "Double-tail latch comparator with a pMOS input stage, an nMOS-tailed latch and an SR latch",
         "Written by blocks/comparator/schematic.py; change the sizes there. Decides while CLKC is high and is in "
-        "reset while CLKC is low. COMPP goes high when INP is above INN.",
+        "reset while CLKC is low. COMPP goes high when INP is above INN. EN low turns the first-stage tail off.",
     ])
 
 

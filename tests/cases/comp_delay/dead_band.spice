@@ -4,7 +4,7 @@
 * both outputs go to VSS, which the bench reads as a missing decision.
 * tests/test_comp_delay_noise.py expects comp_delay to stop narrowing once 0.02 mV of neither sign is decided, and
 * to time 0.2 mV about that last probe, within 0.05 mV of the offset.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n offset=2.87m band=0.05m
 
 * Clock level

@@ -2,7 +2,7 @@
 * Deliberate test input, no model of the cell. It takes the sign of INP - INN where CLKC rises through VDD / 2, and
 * both outputs cross VDD / 2 toward the new decision delay later, within about 1 ps.
 * tests/test_comp_delay_noise.py expects comp_delay to report 0.5 ns and pass the decision_time row.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n
 
 * Clock level

@@ -6,7 +6,7 @@
 * tests/test_comp_delay_noise.py expects comp_noise to read gain, peak, slope and tail back and to estimate the
 * noise from them and the replica's figures. INP carries input to VSS, which comp_noise must read as its input
 * capacitance.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n slope=3e9 gain=4 peak=0.3 tail=0.975 input=50f
 
 * Input capacitance

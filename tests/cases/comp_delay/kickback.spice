@@ -3,7 +3,7 @@
 * by 50 aF. COMPP holds its level through the reset, so the charge that a flip of the SR latch puts on INP stays.
 * tests/test_comp_delay_noise.py expects comp_delay to report 50 aF * VDD / (350 fF + 50 aF) and fail the
 * kickback row.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n kick=50a
 
 * Clock level

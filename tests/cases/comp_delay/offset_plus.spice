@@ -2,7 +2,7 @@
 * Deliberate test input, no model of the cell. It takes the sign of INP - INN where CLKC rises through VDD / 2, and
 * both outputs cross VDD / 2 toward the new decision delay later, within about 1 ps.
 * tests/test_comp_delay_noise.py expects comp_delay to find its trip point within 0.03 mV and report 0.5 ns.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n offset=3m
 
 * Clock level

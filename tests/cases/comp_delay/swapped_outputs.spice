@@ -2,7 +2,7 @@
 * Deliberate test input, no model of the cell. It is delay_0p5ns.spice with COMPP and COMPN exchanged, so that
 * every decision is wrong.
 * tests/test_comp_delay_noise.py expects both benches to void the run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: delay=0.5n
 
 * Clock level

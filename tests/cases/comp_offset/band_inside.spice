@@ -2,7 +2,7 @@
 * Deliberate test input, and no model of the cell. It decides the sign of V(INP) - V(INN) - 2.3 mV at each
 * rising edge of CLKC, and leaves both outputs low for a difference within 0.1 mV of 2.3 mV. Its
 * undecided probes stay within the bench's band, and the bench reports the offset to within their span.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=2.3m window=0.1m
 
 * Decision

@@ -3,7 +3,7 @@
 * rising edge of CLKC, and leaves both outputs low for a difference within 0.6 mV of 2.3 mV. Its
 * undecided probes come to span more than the bench's band of 1 mV, and tests/test_comp_offset.py expects
 * a void run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=2.3m window=0.6m
 
 * Decision

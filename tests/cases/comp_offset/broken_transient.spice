@@ -2,7 +2,7 @@
 * Deliberate test input, and no model of the cell. It decides as the ideal stand-in does, but a source
 * with no value from 5.05 ns on stops the transient before the third decision. tests/test_comp_offset.py
 * expects the bench to void the run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=0 hysteresis=0
 
 * Threshold

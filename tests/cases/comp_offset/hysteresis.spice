@@ -2,7 +2,7 @@
 * Deliberate test input with planted hysteresis, and no model of the cell. After a low decision it
 * trips at 1.2 mV, after a high one at 0.2 mV, 0.5 mV either side of a centre of 0.7 mV.
 * tests/test_comp_offset.py holds the centre and the hysteresis that the bench must report.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=0.7m hysteresis=1m
 
 * Threshold

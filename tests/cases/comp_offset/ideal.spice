@@ -2,7 +2,7 @@
 * Test input for tests/test_comp_offset.py, an ideal clocked comparator and no model of the cell.
 * At each rising edge of CLKC it decides the sign of V(INP) - V(INN), and COMPP and COMPN hold the
 * decision until the next edge.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=0 hysteresis=0
 
 * Threshold

@@ -2,7 +2,7 @@
 * Deliberate test input, and no model of the cell. COMPP and COMPN stay at VSS whatever the inputs and
 * the clock, as an SR latch that is never set would leave them. tests/test_comp_offset.py expects the
 * bench to void the run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 
 * Outputs, both low
 Rcompp COMPP VSS 1k

@@ -1,7 +1,7 @@
 * Planted stand-in of comparator, offset +15.5 mV, inside the search range
 * Deliberate test input with an offset 0.5 mV inside the bench's search range, and no model of the cell.
 * tests/test_comp_offset.py expects the bench to find it.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=15.5m hysteresis=0
 
 * Threshold

@@ -1,7 +1,7 @@
 * Planted stand-in of comparator, offset +24 mV
 * Deliberate test input with an offset outside the bench's search range, and no model of the cell.
 * tests/test_comp_offset.py expects the bench to void the run rather than report the edge of the range.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=24m hysteresis=0
 
 * Threshold

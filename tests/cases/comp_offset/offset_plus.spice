@@ -2,7 +2,7 @@
 * Deliberate test input with a planted offset, and no model of the cell. At each rising edge of CLKC
 * it decides the sign of V(INP) - V(INN) - 2 mV, and COMPP and COMPN hold the decision until the next
 * edge. tests/test_comp_offset.py holds the offset that the bench must report.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=2m hysteresis=0
 
 * Threshold

@@ -2,7 +2,7 @@
 * Deliberate test input, and no model of the cell. It decides the sign of V(INP) - V(INN) - 2 mV at each
 * rising edge of CLKC, and leaves both outputs low for a difference within 1.5 mV of 2 mV, a span of
 * undecided probes three times the bench's band. tests/test_comp_offset.py expects a void run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=2m window=1.5m
 
 * Decision

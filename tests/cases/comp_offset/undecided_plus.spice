@@ -3,7 +3,7 @@
 * rising edge of CLKC, and leaves both outputs low for a difference within 0.15 mV of +4.4 mV, as a latch
 * that has not resolved by the end of the high phase would. tests/test_comp_offset.py expects the offset
 * within 0.2 mV of +4.4 mV.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=4.4m window=0.15m
 
 * Decision

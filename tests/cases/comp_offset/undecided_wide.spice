@@ -3,7 +3,7 @@
 * rising edge of CLKC, and leaves both outputs low for a difference within 1 mV of -4.4 mV, as a latch
 * that has not resolved by the end of the high phase would. Its undecided probes span more than the bench's
 * band of 1 mV, and tests/test_comp_offset.py expects a void run.
-.subckt comparator INP INN CLKC COMPP COMPN VDD VSS
+.subckt comparator INP INN CLKC EN COMPP COMPN VDD VSS
 + params: offset=-4.4m window=1m
 
 * Decision

@@ -9,6 +9,7 @@
 * |---|---|
 * | gain, gbw | op-amp gain and gain-bandwidth product, without load |
 * | ron_feedback | resistance of the PH2 feedback switch |
+* | ron_reference | resistance of each PH2 reference switch, VREFP, VREFN or VCMO to a unit's bottom plate |
 * | tau_input | time constant of each unit's input switch with its unit |
 * | offset1 to offset6 | comparator trip point at the virtual ground, VXP - VXN, in each conversion |
 * | shift1 to shift6 | step of VXP - VXN placed by a charge on the virtual ground after the last SA step |
@@ -24,47 +25,59 @@
 * One side of the MDAC, one input switch per unit
 * Every unit's bottom plate goes to the input while PH1 is high, and units 1 to 3 to a reference while PH2
 * is high: VREFP on side P and VREFN on side N for an UP line, the reverse for a DN line, else VCMO.
+* Each of units 1 to 3 has its bottom-plate parasitic to VSS, so that during the DA steps its plate is held
+* only through its reference switch, as in design review T1.
 .subckt mdac_side VIN VX BOTTOM1 BOTTOM2 BOTTOM3 BOTTOM4 VREFHI VREFLO VCMO PH1 PH2 UP2 UP1 UP0 DN2 DN1 DN0 VSS
-+ params: ron_input=1k ron=10 goff=1e-12
++ params: tau_input=0.5n ron_reference=10 bottom_parasitic=10f goff=1e-12
+
+* Input switches
+* Size each for the same time constant, the sampling units' switches with their bottom-plate parasitic too.
+.param ron_input={tau_input / (unit + bottom_parasitic)} ron_input_feedback={tau_input / unit}
 Bin1 VIN BOTTOM1 I = v(VIN, BOTTOM1) * (goff + switch_on(v(PH1)) / ron_input)
 Bin2 VIN BOTTOM2 I = v(VIN, BOTTOM2) * (goff + switch_on(v(PH1)) / ron_input)
 Bin3 VIN BOTTOM3 I = v(VIN, BOTTOM3) * (goff + switch_on(v(PH1)) / ron_input)
-Bin4 VIN BOTTOM4 I = v(VIN, BOTTOM4) * (goff + switch_on(v(PH1)) / ron_input)
-Bhi1 VREFHI BOTTOM1 I = v(VREFHI, BOTTOM1) * switch_on(v(PH2)) * switch_on(v(UP0)) / ron
-Bhi2 VREFHI BOTTOM2 I = v(VREFHI, BOTTOM2) * switch_on(v(PH2)) * switch_on(v(UP1)) / ron
-Bhi3 VREFHI BOTTOM3 I = v(VREFHI, BOTTOM3) * switch_on(v(PH2)) * switch_on(v(UP2)) / ron
-Blo1 VREFLO BOTTOM1 I = v(VREFLO, BOTTOM1) * switch_on(v(PH2)) * switch_on(v(DN0)) / ron
-Blo2 VREFLO BOTTOM2 I = v(VREFLO, BOTTOM2) * switch_on(v(PH2)) * switch_on(v(DN1)) / ron
-Blo3 VREFLO BOTTOM3 I = v(VREFLO, BOTTOM3) * switch_on(v(PH2)) * switch_on(v(DN2)) / ron
-Bmid1 VCMO BOTTOM1 I = v(VCMO, BOTTOM1) * switch_on(v(PH2)) * (1 - switch_on(v(UP0))) * (1 - switch_on(v(DN0))) / ron
-Bmid2 VCMO BOTTOM2 I = v(VCMO, BOTTOM2) * switch_on(v(PH2)) * (1 - switch_on(v(UP1))) * (1 - switch_on(v(DN1))) / ron
-Bmid3 VCMO BOTTOM3 I = v(VCMO, BOTTOM3) * switch_on(v(PH2)) * (1 - switch_on(v(UP2))) * (1 - switch_on(v(DN2))) / ron
+Bin4 VIN BOTTOM4 I = v(VIN, BOTTOM4) * (goff + switch_on(v(PH1)) / ron_input_feedback)
+
+* Reference switches
+Bhi1 VREFHI BOTTOM1 I = v(VREFHI, BOTTOM1) * switch_on(v(PH2)) * switch_on(v(UP0)) / ron_reference
+Bhi2 VREFHI BOTTOM2 I = v(VREFHI, BOTTOM2) * switch_on(v(PH2)) * switch_on(v(UP1)) / ron_reference
+Bhi3 VREFHI BOTTOM3 I = v(VREFHI, BOTTOM3) * switch_on(v(PH2)) * switch_on(v(UP2)) / ron_reference
+Blo1 VREFLO BOTTOM1 I = v(VREFLO, BOTTOM1) * switch_on(v(PH2)) * switch_on(v(DN0)) / ron_reference
+Blo2 VREFLO BOTTOM2 I = v(VREFLO, BOTTOM2) * switch_on(v(PH2)) * switch_on(v(DN1)) / ron_reference
+Blo3 VREFLO BOTTOM3 I = v(VREFLO, BOTTOM3) * switch_on(v(PH2)) * switch_on(v(DN2)) / ron_reference
+Bmid1 VCMO BOTTOM1 I = v(VCMO, BOTTOM1) * switch_on(v(PH2)) * (1 - switch_on(v(UP0))) * (1 - switch_on(v(DN0))) / ron_reference
+Bmid2 VCMO BOTTOM2 I = v(VCMO, BOTTOM2) * switch_on(v(PH2)) * (1 - switch_on(v(UP1))) * (1 - switch_on(v(DN1))) / ron_reference
+Bmid3 VCMO BOTTOM3 I = v(VCMO, BOTTOM3) * switch_on(v(PH2)) * (1 - switch_on(v(UP2))) * (1 - switch_on(v(DN2))) / ron_reference
+
+* Units and bottom-plate parasitics
 C1 VX BOTTOM1 {unit}
 C2 VX BOTTOM2 {unit}
 C3 VX BOTTOM3 {unit}
 C4 VX BOTTOM4 {unit}
+Cbottom1 BOTTOM1 VSS {bottom_parasitic}
+Cbottom2 BOTTOM2 VSS {bottom_parasitic}
+Cbottom3 BOTTOM3 VSS {bottom_parasitic}
 .ends mdac_side
 
 .subckt residue_amp VINP VINN VCMI VCMO VREFP VREFN IREF PH1E PH1 PH2 PHOP CLAMP UP2 UP1 UP0 DN2 DN1 DN0 CLKC
 + D7 D6 D5 D4 D3 D2 D1 D0 COMPP COMPN VOUTP VOUTN VDD VSS
-+ params: gain=100 gbw=290meg ron_feedback=50 tau_input=0.5n lsb_sign=1
++ params: gain=100 gbw=290meg ron_feedback=50 ron_reference=10 tau_input=0.5n lsb_sign=1
 + offset1=0 offset2=0 offset3=0 offset4=0 offset5=0 offset6=0
 + shift1=0 shift2=0 shift3=0 shift4=0 shift5=0 shift6=0
 + error1=0 error2=0 error3=0 error4=0 error5=0 error6=0 load=150f
 
 * Sizes
 * MDAC unit and virtual-ground parasitic (op-amp and comparator inputs, wiring) for a beta of about 0.17,
-* C-DAC unit and attenuation capacitor, and the output's own switch and wiring capacitance.
-.param unit=60.5f parasitic=110f cdac_unit=4.1f attenuation=47.1f output_wiring=50f
+* a sampling unit's bottom-plate parasitic, C-DAC unit and attenuation capacitor, and the output's own switch
+* and wiring capacitance.
+.param unit=60.5f parasitic=110f bottom_parasitic=10f cdac_unit=4.1f attenuation=47.1f output_wiring=50f
 .param ron=10 goff=1e-12
-.param ron_input={tau_input / unit}
-
 
 * Input sampling
 xsidep VINP VXP BP1 BP2 BP3 BP4 VREFP VREFN VCMO PH1 PH2 UP2 UP1 UP0 DN2 DN1 DN0 VSS mdac_side
-+ ron_input={ron_input}
++ tau_input={tau_input} ron_reference={ron_reference} bottom_parasitic={bottom_parasitic}
 xsiden VINN VXN BN1 BN2 BN3 BN4 VREFN VREFP VCMO PH1 PH2 UP2 UP1 UP0 DN2 DN1 DN0 VSS mdac_side
-+ ron_input={ron_input}
++ tau_input={tau_input} ron_reference={ron_reference} bottom_parasitic={bottom_parasitic}
 
 * Virtual ground
 * Top plates to VCMI while PH1E is high, and the parasitic of the op-amp and comparator inputs.
