@@ -172,7 +172,10 @@ check-rings-comparator: comparator
 signoff-gallery: gallery check-rings
 	signoff run signoff/primitives.toml
 
-signoff-residue-amp: ota_fc mdac_array cdac_da comparator benches check-rings-ota check-rings-cdac \
+TOP_NETLISTS := build/netlist/residue_amp.spice build/netlist/sampling_switch.spice \
+	build/netlist/reference_switch.spice
+
+signoff-residue-amp: ota_fc mdac_array cdac_da comparator benches $(TOP_NETLISTS) check-rings-ota check-rings-cdac \
 	check-rings-comparator
 	signoff run signoff/residue_amp_short.toml
 
@@ -182,7 +185,7 @@ signoff-boot-switch: boot_switch benches check-rings-boot
 signoff: install signoff-gallery signoff-residue-amp signoff-boot-switch
 
 # The full specification, which a release needs; it takes hours on two cores
-signoff-full: install ota_fc mdac_array cdac_da comparator benches check-rings-ota check-rings-cdac \
+signoff-full: install ota_fc mdac_array cdac_da comparator benches $(TOP_NETLISTS) check-rings-ota check-rings-cdac \
 	check-rings-comparator
 	signoff run signoff/residue_amp.toml
 

@@ -103,7 +103,10 @@ let bracketed = 0
 * the reset. Keep tstep coarse, and let the step control find the decisions. Where the operating point
 * needed gmin stepping, ngspice reports the first pause with the message that the direct solution left,
 * too many iterations without convergence. The transient has not failed then.
-option reltol=1e-4 method=gear
+* Give each node 1 TOhm to ground. Without it Gear's step control gave up at the latch node LP in one
+* extracted sample at tt_1v2 (sample 24 after the enable was added), and with it that sample reads within
+* 25 uV of runs with trap or a finer tmax.
+option reltol=1e-4 method=gear rshunt=1e12
 alter vsetting dc = $&probe
 stop when time > $&fall
 tran 200p 122n 0 200p

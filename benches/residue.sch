@@ -6,7 +6,7 @@ S {}
 E {}
 T {residue: six conversions of the residue amplifier with the SA logic, then one toggle of the LSB} -1400 -1000 0 0 0.5 0.5 {}
 T {Phases repeat every 50 ns as in the timing table of the architecture: PH1E 0 to 16.5 ns, PH1 0 to 17, PH2 17.5 to 49.5, PHOP 17.5 to 31, CLAMP 0 to 17 and 31.5 to 50, CLKC high for 1.0 ns from 32.5, 34.5, ... 46.5 ns. Each edge takes 50 ps from its time.} -1400 -940 0 0 0.3 0.3 {}
-T {START rises at 50 ps, so that CLAMP rises with the other phases and every constant-VGS switch starts from the operating point with its boost capacitor charged.} -1400 -850 0 0 0.3 0.3 {}
+T {START rises at 50 ps. Until then PH1E and PH1 stand high and CLAMP low, so that the operating point has every node on a switch and every constant-VGS switch starts with its boost capacitor charged. Each phase then goes on as its repeating waveform.} -1400 -850 0 0 0.3 0.3 {}
 T {RUN falls at 299 ns, after the sixth conversion's read. From then on PH2 and CLAMP stay high and the other phases low, and TOGGLE rises at 308 ns, late enough for Vx to settle from the last DA step.} -1400 -910 0 0 0.3 0.3 {}
 T {The sub-ADC sets UP0, UP1, UP2 above 0.05, 0.15, 0.25 V and DN0, DN1, DN2 below -0.05, -0.15, -0.25 V of VINP - VINN, a reference code k from -3 to +3.} -1400 -880 0 0 0.3 0.3 {}
 C {blocks/residue_amp/residue_amp.sym} 0 0 0 0 {name=xdut}
@@ -97,10 +97,10 @@ C {lab_pin.sym} -600 -370 0 0 {name=l914 lab=0}
 C {vsource.sym} -700 -400 0 0 {name=Vtoggle value="pwl(0 0 308n 0 308.05n \{vdd\})"}
 C {lab_pin.sym} -700 -430 0 0 {name=l66 lab=TOGGLE}
 C {lab_pin.sym} -700 -370 0 0 {name=l67 lab=0}
-C {bsource.sym} -1400 -250 0 0 {name=Bph1e VAR=V FUNC="v(PH1E_EACH) * v(RUN)" m=1}
+C {bsource.sym} -1400 -250 0 0 {name=Bph1e VAR=V FUNC="v(PH1E_EACH) * v(RUN) + v(VDD) * (1 - v(START))" m=1}
 C {lab_pin.sym} -1400 -280 0 0 {name=l68 lab=PH1E}
 C {lab_pin.sym} -1400 -220 0 0 {name=l69 lab=0}
-C {bsource.sym} -1300 -250 0 0 {name=Bph1 VAR=V FUNC="v(PH1_EACH) * v(RUN)" m=1}
+C {bsource.sym} -1300 -250 0 0 {name=Bph1 VAR=V FUNC="v(PH1_EACH) * v(RUN) + v(VDD) * (1 - v(START))" m=1}
 C {lab_pin.sym} -1300 -280 0 0 {name=l70 lab=PH1}
 C {lab_pin.sym} -1300 -220 0 0 {name=l71 lab=0}
 C {bsource.sym} -1200 -250 0 0 {name=Bph2 VAR=V FUNC="v(PH2_EACH) * v(RUN) + v(VDD) * (1 - v(RUN))" m=1}
@@ -140,11 +140,6 @@ C {capa.sym} 500 120 0 0 {name=Cnextn value=150f m=1}
 C {lab_pin.sym} 500 90 0 0 {name=l94 lab=VOUTN}
 C {lab_pin.sym} 500 150 0 0 {name=l95 lab=VSS}
 C {code_shown.sym} 600 -1000 0 0 {name=DRIVE only_toplevel=true value="
-* Leakage of every node
-* Give each node 1 TOhm to ground, because at the operating point the virtual ground and the bottom plates
-* have no DC path in the drawn cell and ngspice finds no solution. It moves Vx by less than 1 uV in a run.
-.option rshunt=1e12
-
 * Virtual-ground common mode and differential reference, VREFP - VREFN
 .param vcmi = 0.3
 .param vref = 0.4

@@ -6,7 +6,7 @@ boot_switch: constant-VGS switch
 Circuit
 -------
 
-The switch MS (nMOS, 3 um, L = 0.13 um) joins A and B while CLK is high. While CLK is low, the boost capacitor CB (one cap_cmim of 18 um, 490 fF) charges to VDD, with its bottom plate BOT on VSS through MBV and its top plate TOP on VDD through MTV, and the gate G sits on VSS through MGP and MGV. When CLK rises, MYB pulls Y to BOT, MTG joins TOP to G, and MBA puts BOT on A. TOP then stands at A plus the voltage of CB, and so does G.
+The switch MS (nMOS, 3 um, L = 0.13 um) joins A and B while CLK is high. While CLK is low, the boost capacitor CB (one cap_cmim of 18 um, 490 fF) charges to VDD, with its bottom plate BOT on VSS through MBV and its top plate TOP on VDD through MTV, the gate G sits on VSS through MGP and MGV, and Y, the gate of MTG, sits on VDD through MYV. When CLK rises, MYB pulls Y to BOT, MTG joins TOP to G, and MBA puts BOT on A. TOP then stands at A plus the voltage of CB, and so does G.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +29,9 @@ The switch MS (nMOS, 3 um, L = 0.13 um) joins A and B while CLK is high. While C
    * - MTG, MYB, MYT
      - TOP to G while the switch is on, Y to BOT while CLK is high, Y to TOP once G has fallen
      - 4, 4, 1
+   * - MYV
+     - Y to VDD while CLK is low, a pMOS on VDD
+     - 1
    * - MIN, MIP and MIDN, MIDP
      - CLKB from CLK, and CLKD, a copy of CLK one inverter later
      - 3 / 6 and 1 / 2
@@ -40,6 +43,8 @@ The pMOS devices on TOP sit in an n-well of their own on TOP, because TOP rises 
 
 At turn-off MGV and MGP must overpower MTG, whose gate Y stays at BOT until G has fallen and MYT lifts Y to TOP. With a weak pull-down the two reach a stalemate at ss_cold in which Y stays below VSS, TOP loses its charge and the next turn-on fails. The pull-down is therefore 5 um against the 4 um of MTG.
 
+A falling A leads to the same stalemate, because Y then rests only on MYT, whose gate is the falling gate itself. In the residue amplifier's top cell, where A is an op-amp output that falls at turn-off, Y was pulled below VSS, the gate stalled near 0.1 V at ss_cold, and the cell drew about 170 uA for 12 ns until CB had lost its charge. MYV therefore puts Y on VDD as soon as CLK falls, so that MTG lets go of the gate without waiting for it. MYV conducts until CLK is near VDD, and with its wiring it adds to the load that MYB pulls down at turn-on. The turn-on is therefore 0.01 to 0.04 ns slower than without MYV, and the boost about 0.01 lower.
+
 The boost capacitor is large against the gate and the wiring of the lifted node. The gate then stands 0.85 to 0.90 VDD above A on the extracted cell (boost in the table below), where an ideal capacitor would give VDD.
 
 Injection and its compensation
@@ -47,7 +52,7 @@ Injection and its compensation
 
 A constant gate drive makes the channel charge independent of the signal, but not the overlap charge. After the channel has opened, G still falls from about A plus the threshold to VSS, and the overlap of MS and the wiring between G, BOT and B put a charge on B that follows A. The cell compensates it. Z, the gate of MDM, whose source and drain are both on B, sits on VSS while the switch is on. After turn-off MZN and MZP put Z on A, so that the overlap of MDM lifts B by a charge that follows A with the opposite sign. MZD and MZP act on CLKD, one inverter after the gate's pull-down, so that Z rises after the channel has opened.
 
-MDM is sized on the extracted cell, where the wiring of B to BOT and G adds to the overlap. At 2.2 um the largest spread is 0.24 mV over the corners of the full form. On the schematic alone the same device over-compensates, and the spread is 2.06 to 2.16 mV at the five corners of the rows (``signoff sim signoff/boot_switch.toml boot_switch_tran --schematic`` at commit fc5c500). If you change the layout, size MDM again on its extraction.
+MDM is sized on the extracted cell, where the wiring of B to BOT and G adds to the overlap. At 2.2 um the largest spread is 0.13 mV over the corners of the full form. On the schematic alone the same device over-compensates, and the spread is 2.10 to 2.20 mV at the five corners of the rows (``signoff sim signoff/boot_switch.toml boot_switch_tran --schematic`` on the working tree after commit c5d7b97 with MYV added). If you change the layout, size MDM again on its extraction.
 
 Ports
 -----
@@ -76,7 +81,11 @@ Layout
 
 .. image:: pictures/boot_switch_layout.png
 
-Four guarded groups stand in one column, from the bottom the compensation device, the pMOS devices on VDD, the nMOS devices and the pMOS devices on TOP, with the boost capacitor above them. The assembler joins them with one Metal5 trunk per net in a fixed order. B stands between A and VSS, away from BOT, which falls by A at turn-off, and the lifted nets BOT, Y, G and TOP stand side by side, so that little of their charge goes to quiet nets. The cell is 2,834 um2 (``signoff run signoff/boot_switch.toml`` at commit fc5c500).
+Four guarded groups stand in one column, from the bottom the compensation device, the pMOS devices on VDD, the nMOS devices and the pMOS devices on TOP, with the boost capacitor above them. MYV has the bottom row of the pMOS devices on VDD, so that its column of Y stands between the clock columns. The assembler joins the groups with one Metal5 trunk per net in a fixed order. B stands between A and VSS, away from BOT, which falls by A at turn-off, and the lifted nets BOT, G and TOP stand side by side, so that little of their charge goes to quiet nets.
+
+The trunk of Y runs at the left end, beside CLK, because it now reaches down to MYV. In its old place beside the other lifted nets it ran along B for most of the cell's height, its rise at turn-off put a charge on B that follows A, and the spread read 0.41 to 0.64 mV at the five corners of the rows. If you move the trunks, keep Y away from B.
+
+The cell is 2,934 um2 (``signoff run signoff/boot_switch.toml`` on the working tree after commit c5d7b97 with MYV added).
 
 Benches
 -------
@@ -133,7 +142,7 @@ The rows are in ``signoff/boot_switch.design.toml`` and hold at tt, ss_cold, ss_
 Results
 -------
 
-The figures below are from ``signoff sim signoff/boot_switch_full.toml boot_switch_dc`` at commit 31cb78a and ``signoff sim signoff/boot_switch_full.toml boot_switch_tran`` at commit fc5c500, on the extracted cell, at the ten corners of the residue amplifier's full form. The cell is the same at both commits.
+The figures below are from ``signoff run signoff/boot_switch_full.toml`` on the working tree after commit c5d7b97 with MYV added, on the extracted cell, at the ten corners of the residue amplifier's full form. The run ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -148,99 +157,99 @@ The figures below are from ``signoff sim signoff/boot_switch_full.toml boot_swit
      - stress (V)
      - boost
    * - tt
-     - 395 to 504
+     - 403 to 516
      - 1.28
-     - 0.323
-     - 0.117
-     - -6.27
-     - 0.144
-     - 1.35
-     - 0.87 to 0.89
+     - 0.342
+     - 0.104
+     - -6.32
+     - 0.054
+     - 1.36
+     - 0.87 to 0.88
    * - ss_hot
-     - 488 to 607
-     - 1.24
-     - 0.394
-     - 0.147
-     - -6.16
-     - 0.203
-     - 1.35
-     - 0.88 to 0.90
+     - 497 to 620
+     - 1.25
+     - 0.416
+     - 0.129
+     - -6.22
+     - 0.108
+     - 1.36
+     - 0.88 to 0.89
    * - ss_cold
-     - 434 to 581
-     - 1.34
-     - 0.407
-     - 0.145
-     - -6.27
-     - 0.161
-     - 1.41
-     - 0.88 to 0.90
+     - 447 to 605
+     - 1.35
+     - 0.443
+     - 0.127
+     - -6.32
+     - 0.115
+     - 1.43
+     - 0.88 to 0.89
    * - ff_cold
-     - 351 to 452
+     - 358 to 463
      - 1.29
-     - 0.271
-     - 0.095
-     - -6.38
-     - 0.095
-     - 1.33
-     - 0.86 to 0.88
+     - 0.287
+     - 0.084
+     - -6.42
+     - 0.010
+     - 1.35
+     - 0.85 to 0.87
    * - ff_hot
-     - 415 to 498
+     - 419 to 505
      - 1.20
-     - 0.269
-     - 0.097
-     - -6.30
-     - 0.160
-     - 1.29
+     - 0.281
+     - 0.086
+     - -6.36
+     - 0.056
+     - 1.28
      - 0.85 to 0.87
    * - sf
-     - 423 to 547
-     - 1.29
-     - 0.333
-     - 0.121
-     - -6.18
-     - 0.143
-     - 1.37
-     - 0.87 to 0.89
-   * - fs
-     - 370 to 463
-     - 1.25
-     - 0.317
-     - 0.115
-     - -6.36
-     - 0.147
-     - 1.32
-     - 0.87 to 0.89
-   * - tt_1v2
-     - 311 to 376
-     - 1.21
-     - 0.243
-     - 0.097
-     - -7.06
-     - 0.185
-     - 1.46
-     - 0.88 to 0.89
-   * - ss_hot_1v2
-     - 387 to 458
-     - 1.18
-     - 0.299
-     - 0.123
-     - -6.93
-     - 0.236
-     - 1.47
-     - 0.89 to 0.90
-   * - ff_cold_1v2
-     - 279 to 340
-     - 1.22
-     - 0.205
-     - 0.080
-     - -7.19
-     - 0.139
-     - 1.46
+     - 432 to 563
+     - 1.30
+     - 0.355
+     - 0.103
+     - -6.22
+     - 0.053
+     - 1.39
      - 0.86 to 0.88
+   * - fs
+     - 376 to 473
+     - 1.26
+     - 0.334
+     - 0.105
+     - -6.42
+     - 0.056
+     - 1.33
+     - 0.87 to 0.88
+   * - tt_1v2
+     - 315 to 382
+     - 1.21
+     - 0.255
+     - 0.086
+     - -7.14
+     - 0.085
+     - 1.41
+     - 0.87 to 0.89
+   * - ss_hot_1v2
+     - 392 to 464
+     - 1.19
+     - 0.313
+     - 0.108
+     - -7.02
+     - 0.133
+     - 1.41
+     - 0.88 to 0.90
+   * - ff_cold_1v2
+     - 283 to 346
+     - 1.22
+     - 0.214
+     - 0.070
+     - -7.26
+     - 0.038
+     - 1.39
+     - 0.85 to 0.87
 
 .. image:: pictures/boot_switch_ron.png
 
-The plot is drawn by ``doc/scripts/boot_switch_ron.py`` from the run folders of the DC run. The resistance rises with A because the threshold of MS rises with its source voltage and the boost falls a little. Into 0.3 pF the turn-on takes 0.41 to 0.81 ns. At ss_hot_1v2 the bench names MBV as the most stressed device.
+The plot is drawn by ``doc/scripts/boot_switch_ron.py`` from the run folders of the DC run at commit 31cb78a, before MYV was added, and lies 1 to 4 % below the resistances in the table. The resistance rises with A because the threshold of MS rises with its source voltage and the boost falls a little. Into 0.3 pF the turn-on takes 0.42 to 0.85 ns. The bench names MGP as the most stressed device at every corner.
 
 The common injection of about -6 to -7 mV on 0.3 pF is the same on both switches of a differential pair and falls inside the range that the digital-amplifier steps correct. For the feedback switch it acts after the read.
 
@@ -257,4 +266,4 @@ Cross-checks
 Run time
 --------
 
-One extracted run takes 3.3 s for ``boot_switch_dc`` and 12.4 s for ``boot_switch_tran`` on one core of this machine, timed on the decks of the runs above. The whole five-corner sign-off with its fault takes about 40 s on eight cores.
+One extracted run takes 3.7 s for ``boot_switch_dc`` and 12.4 s for ``boot_switch_tran`` on one core of this machine, timed on the tt decks of the run above. The whole five-corner sign-off with its fault takes about 80 s on two cores.

@@ -24,7 +24,7 @@ Findings on the first plan
      - With PHOP open the op-amp runs open loop and unloaded, rails its outputs and disturbs the virtual ground through its input pair.
      - risks the residue rows
      - Clamp the op-amp outputs to VCMO whenever PHOP is low, and add the row on the common-mode loop's phase margin.
-     - The row cm_phase_margin, met on the extracted ``ota_fc`` at all ten corners (53.1 deg at worst, ``doc/ota_fc.rst``). The clamp comes with the residue amplifier top cell, which is not built yet.
+     - The row cm_phase_margin, met on the extracted ``ota_fc`` at all ten corners (53.1 deg at worst, ``doc/ota_fc.rst``). The top cell's schematic clamps each op-amp output with one ``boot_switch``, and the residue rows hold on it at every corner of the full form (``doc/residue_amp.rst``). Its layout is not drawn yet.
    * - R3
      - At 125 C the input pair's gm/ID falls, and the GBW into 500 fF drops below 200 MHz.
      - blocks the gbw row
@@ -100,7 +100,7 @@ Findings on the revised plan
      - Each C-DAC step reaches the virtual ground through the PH2 feedback switch, and a plain gate of 12.4 kOhm at ss_cold leaves a time constant of 0.8 ns against a step window of 1.0 ns.
      - blocks the residue rows
      - The feedback switch is the constant-VGS cell ``boot_switch`` of at most 2 kOhm, the SA logic sets its delays, and the residue bench prints step_settling_lsb.
-     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 607 Ohm at worst (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). The top cell is not built yet.
+     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 620 Ohm at worst with MYV (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). On the top cell's schematic, with ``boot_switch`` as the feedback switch, step_settling_lsb is 0.08 to 0.23 LSB at nine corners of the full form and 0.62 LSB at ff_hot (``doc/residue_amp.rst``).
    * - R11
      - Charge balance holds only for capacitance from Vx to nets that stand still between sampling and read. About 1 um of parallel wire to a moving net uses the row's margin, so the row passes in schematic runs and fails after extraction with no figure that names the cause.
      - risks the residue rows
@@ -110,14 +110,38 @@ Findings on the revised plan
      - A plain-gate output clamp leaves the op-amp a gain of 11 to 20 from Vx at ss_cold, so its outputs move during the DA steps and couple back into Vx through the input pair.
      - risks the residue rows
      - Keep the clamp's gm R at most 0.1, or switch off the input pair's tail while PHOP is low, and let the residue bench print opamp_excursion_v.
-     - ``tests/test_residue_bench.py`` on the behavioural stand-in: opamp_excursion_v reads 6.2 uV with an ideal clamp and 168.5 mV with a clamp of 20 kOhm (``doc/residue_bench.rst``). The clamp itself comes with the top cell, which is not built yet.
+     - ``tests/test_residue_bench.py`` on the behavioural stand-in: opamp_excursion_v reads 6.2 uV with an ideal clamp and 168.5 mV with a clamp of 20 kOhm (``doc/residue_bench.rst``). The top cell's schematic clamps with one ``boot_switch`` a side, a gm R of about 0.6, not 0.1, and reads opamp_excursion_v of 6.8 to 10.0 mV over the full form's corners. Four clamps a side at ss_cold left step_settling_lsb as it was (``doc/residue_amp.rst``, Clamp).
    * - R13
      - The PHOP switch's pole was estimated with the wrong capacitance, and a plain gate large enough for it injects a charge that follows the residue.
      - risks the residue rows
      - The pole counts the op-amp's own output capacitance in series with the load, and the PHOP switch is the constant-VGS cell.
-     - ``boot_switch`` meets injection_spread at every corner of the full form after extraction, 0.24 mV at worst into 0.3 pF, with its overlap compensation (``doc/boot_switch.rst``). The top cell, which places the switches, is not built yet.
+     - ``boot_switch`` meets injection_spread at every corner of the full form after extraction, 0.13 mV at worst into 0.3 pF with MYV, with its overlap compensation (``doc/boot_switch.rst``). The top cell's schematic uses it as the PHOP switch (``doc/residue_amp.rst``).
    * - R14
      - charge_balance_lsb had no defined LSB. Divided by the LSB at Vx, the ideal probe's output error reads 1.75 and fails the row, and the planned cross-checks pass a scale error of 2 or 5.8.
      - blocks the residue_charge_balance row
      - The same LSB toggle measures the output step lsb_out_v, and charge_balance_lsb is divided by it.
      - ``tests/test_residue_bench.py`` on the behavioural stand-in: the nominal run reads 0.481, half its spread as it must be, and 2.80 on the Vx LSB. Outputs placed 0.9 and 1.1 output LSB from the midpoint, first and last in the run, pass and fail the row (``doc/residue_bench.rst``).
+
+Review of the top cell
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - During the DA steps each sampling unit's bottom plate is held only by its reference switch, so a C-DAC step first reaches Vx as if the plates floated and then relaxes as the switches recharge them. A plain gate at the mid level is 12.4 kOhm or more at ss_cold and leaves about 9 LSB of a 64-LSB step at the next decision.
+     - blocks the residue rows
+     - The reference switches are part of the DA step path and are at most 2 kOhm at every corner: transmission gates at VREFP and VREFN, a constant-VGS switch at the mid level. step_settling_lsb becomes a project row of at most 0.25 LSB, the stand-in gets reference switches as resistors, and the bench reads its LSB toggle after Vx has settled.
+     - The project row reference_switch_ron on the schematic of ``reference_switch``: 355 Ohm at worst (ss_cold) over the full form's corners, and the mid level is ``boot_switch`` (``doc/residue_amp.rst``). The project row step_settling on the schematic of ``residue_amp``: 0.08 to 0.23 LSB at nine corners, missed at ff_hot (0.62 LSB) by a drift from leakage, not by settling, and on the pending list. ``tests/test_residue_bench.py`` on the stand-in: 0.018 LSB with 1 kOhm reference switches and 9.23 LSB with 12.4 kOhm, and a copy of the deck that reads the toggle before Vx has settled voids (``doc/residue_bench.rst``). The layout's rows come with part 2.
+   * - T2
+     - Limits on each class of coupling to Vx, each allowed the whole budget, pass together while their sum fails residue_charge_balance, and the classes left out the reference-switch gates and COMPP and COMPN.
+     - risks the residue rows
+     - One bench of the extracted netlist adds every coupling to a moving net times that net's movement between PH1E opening and the read, divides by the feedback unit and prints vx_coupling_error_v against a project row of 0.6 mV, with the largest coupling of each class beside it.
+     - Not built yet. The bench vx_coupling needs the top cell's layout and comes with it in part 2.
+

@@ -51,49 +51,54 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l33 lab=TOP}
 C {lab_pin.sym} 1980 0 0 0 {name=l34 lab=G}
 C {lab_pin.sym} 2020 30 0 1 {name=l35 lab=Y}
 C {lab_pin.sym} 2020 0 0 1 {name=l36 lab=TOP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 0 0 0 {name=MIN l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2270 -30 0 1 {name=l37 lab=CLKB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 0 {name=MYV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2270 -30 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 2230 0 0 0 {name=l38 lab=CLK}
-C {lab_pin.sym} 2270 30 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 2270 0 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MIP l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 2270 30 0 1 {name=l39 lab=Y}
+C {lab_pin.sym} 2270 0 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l41 lab=CLKB}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=CLK}
-C {lab_pin.sym} 20 230 0 1 {name=l43 lab=CLKB}
-C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=MIDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 170 0 1 {name=l45 lab=CLKD}
-C {lab_pin.sym} 230 200 0 0 {name=l46 lab=CLKB}
-C {lab_pin.sym} 270 230 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 270 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MIDP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 200 0 0 {name=MIP l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 170 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 230 200 0 0 {name=l46 lab=CLK}
+C {lab_pin.sym} 270 230 0 1 {name=l47 lab=CLKB}
+C {lab_pin.sym} 270 200 0 1 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MIDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l49 lab=CLKD}
 C {lab_pin.sym} 480 200 0 0 {name=l50 lab=CLKB}
-C {lab_pin.sym} 520 230 0 1 {name=l51 lab=CLKD}
-C {lab_pin.sym} 520 200 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 200 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 170 0 1 {name=l53 lab=Z}
+C {lab_pin.sym} 520 230 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 520 200 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 200 0 0 {name=MIDP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 170 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 730 200 0 0 {name=l54 lab=CLKB}
-C {lab_pin.sym} 770 230 0 1 {name=l55 lab=A}
-C {lab_pin.sym} 770 200 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MZP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l57 lab=A}
-C {lab_pin.sym} 980 200 0 0 {name=l58 lab=CLKD}
-C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=Z}
-C {lab_pin.sym} 1020 200 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 200 0 0 {name=MZD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 170 0 1 {name=l61 lab=Z}
+C {lab_pin.sym} 770 230 0 1 {name=l55 lab=CLKD}
+C {lab_pin.sym} 770 200 0 1 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l57 lab=Z}
+C {lab_pin.sym} 980 200 0 0 {name=l58 lab=CLKB}
+C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=A}
+C {lab_pin.sym} 1020 200 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MZP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 170 0 1 {name=l61 lab=A}
 C {lab_pin.sym} 1230 200 0 0 {name=l62 lab=CLKD}
-C {lab_pin.sym} 1270 230 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1270 200 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MDM l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l65 lab=B}
-C {lab_pin.sym} 1480 200 0 0 {name=l66 lab=Z}
-C {lab_pin.sym} 1520 230 0 1 {name=l67 lab=B}
+C {lab_pin.sym} 1270 230 0 1 {name=l63 lab=Z}
+C {lab_pin.sym} 1270 200 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MZD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l65 lab=Z}
+C {lab_pin.sym} 1480 200 0 0 {name=l66 lab=CLKD}
+C {lab_pin.sym} 1520 230 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1750 200 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1750 170 0 1 {name=l69 lab=TOP}
-C {lab_pin.sym} 1750 230 0 1 {name=l70 lab=BOT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 200 0 0 {name=MDM l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 170 0 1 {name=l69 lab=B}
+C {lab_pin.sym} 1730 200 0 0 {name=l70 lab=Z}
+C {lab_pin.sym} 1770 230 0 1 {name=l71 lab=B}
+C {lab_pin.sym} 1770 200 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 170 0 1 {name=l73 lab=TOP}
+C {lab_pin.sym} 2000 230 0 1 {name=l74 lab=BOT}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=A}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=CLK}

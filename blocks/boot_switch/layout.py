@@ -22,11 +22,16 @@ NMOS = {"N": "MIN", "I": "MIDN", "V": "MZD", "Z": "MZN", "B": "MBV", "G": "MGV",
         "A": "MBA", "S": "MS"}
 COMPENSATION = {"M": "MDM"}
 PMOS_TOP = {"T": "MTV", "G": "MTG", "Y": "MYT"}
-PMOS_VDD = {"P": "MIP", "I": "MIDP", "Z": "MZP"}
 
-# Trunks from left to right: B between two quiet nets, away from BOT, which falls by A at turn-off, and the
-# lifted nets side by side, away from the quiet ones that would take the boost capacitor's charge
-TRUNKS = ["CLK", "CLKB", "CLKD", "Z", "VDD", "A", "B", "VSS", "BOT", "Y", "G", "TOP"]
+# MYV takes the first row, so that the group's Metal3 column of Y stands between the clock columns, away from
+# the columns of Z and A
+PMOS_VDD = {"Y": "MYV", "P": "MIP", "I": "MIDP", "Z": "MZP"}
+
+# Trunks from left to right: Y beside CLK, B between two quiet nets, away from BOT, which falls by A at turn-off,
+# and the other lifted nets side by side, away from the quiet ones that would take the boost capacitor's charge.
+# Keep Y at the left end. Its trunk reaches down to MYV, and beside the other lifted nets it ran along B for most
+# of the block's height, where its rise at turn-off pushed the injection spread past its limit.
+TRUNKS = ["Y", "CLK", "CLKB", "CLKD", "Z", "VDD", "A", "B", "VSS", "BOT", "G", "TOP"]
 
 # Gap between the stack of groups and the boost capacitor's plate, in nm
 CAPACITOR_GAP = 2000

@@ -46,6 +46,12 @@ def schematic():
     sheet.mos("MYB", "nmos", 4, "Y", "CLK", "BOT", "VSS")
     sheet.mos("MYT", "pmos", 1, "Y", "G", "TOP", "TOP")
 
+    # Off phase: Y to VDD at once, so that MTG lets go of the gate
+    # Without MYV, Y rests only on MYT, whose gate is the falling gate itself. Where A falls at turn-off, as an
+    # op-amp output does, Y is pulled below VSS and MTG stays on. At ss_cold the gate then stalls near 0.1 V and
+    # the pull-down draws about 170 uA for 12 ns, until the boost capacitor has lost its charge.
+    sheet.mos("MYV", "pmos", 1, "Y", "CLK", "VDD", "VDD")
+
     # Clock complement, and a second inverter that delays the compensation
     sheet.mos("MIN", "nmos", 3, "CLKB", "CLK", "VSS", "VSS")
     sheet.mos("MIP", "pmos", 6, "CLKB", "CLK", "VDD", "VDD")
