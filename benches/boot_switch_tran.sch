@@ -133,15 +133,15 @@ let boost_0p80 = lift_high / v(vdd)[0]
 
 * Devices as drain, gate and source
 * MS B G A, MBA BOT G A, MBV BOT CLKB VSS, MTV TOP G VDD, MGP G VDD GL, MGV GL CLKB VSS,
-* MTG G Y TOP, MYB Y CLK BOT, MYT Y G TOP, MIN CLKB CLK VSS, MIP CLKB CLK VDD,
+* MTG G Y TOP, MYB Y CLK BOT, MYT Y G TOP, MYV Y CLK VDD, MIN CLKB CLK VSS, MIP CLKB CLK VDD,
 * MIDN CLKD CLKB VSS, MIDP CLKD CLKB VDD, MZN Z CLKB A, MZP Z CLKD A, MZD Z CLKD VSS, MDM B Z B
 define larger(x, y) (x gt y) * x + (x le y) * y
 define terminal_stress(drain, gate, source) larger(larger(vecmax(abs(gate - source)), vecmax(abs(gate - drain))), vecmax(abs(drain - source)))
-set devices = ( MS MBA MBV MTV MGP MGV MTG MYB MYT MIN MIP MIDN MIDP MZN MZP MZD MDM )
+set devices = ( MS MBA MBV MTV MGP MGV MTG MYB MYT MYV MIN MIP MIDN MIDP MZN MZP MZD MDM )
 let stress_v = 0
 let worst = 0
 foreach load light heavy
-  let device_stress = vector(17)
+  let device_stress = vector(18)
   let device_stress[0] = terminal_stress(v(\{$load\}), v(x\{$load\}.g), v(a))
   let device_stress[1] = terminal_stress(v(x\{$load\}.bot), v(x\{$load\}.g), v(a))
   let device_stress[2] = terminal_stress(v(x\{$load\}.bot), v(x\{$load\}.clkb), v(vss))
@@ -151,18 +151,19 @@ foreach load light heavy
   let device_stress[6] = terminal_stress(v(x\{$load\}.g), v(x\{$load\}.y), v(x\{$load\}.top))
   let device_stress[7] = terminal_stress(v(x\{$load\}.y), v(clk), v(x\{$load\}.bot))
   let device_stress[8] = terminal_stress(v(x\{$load\}.y), v(x\{$load\}.g), v(x\{$load\}.top))
-  let device_stress[9] = terminal_stress(v(x\{$load\}.clkb), v(clk), v(vss))
-  let device_stress[10] = terminal_stress(v(x\{$load\}.clkb), v(clk), v(vdd))
-  let device_stress[11] = terminal_stress(v(x\{$load\}.clkd), v(x\{$load\}.clkb), v(vss))
-  let device_stress[12] = terminal_stress(v(x\{$load\}.clkd), v(x\{$load\}.clkb), v(vdd))
-  let device_stress[13] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkb), v(a))
-  let device_stress[14] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkd), v(a))
-  let device_stress[15] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkd), v(vss))
-  let device_stress[16] = terminal_stress(v(\{$load\}), v(x\{$load\}.z), v(\{$load\}))
+  let device_stress[9] = terminal_stress(v(x\{$load\}.y), v(clk), v(vdd))
+  let device_stress[10] = terminal_stress(v(x\{$load\}.clkb), v(clk), v(vss))
+  let device_stress[11] = terminal_stress(v(x\{$load\}.clkb), v(clk), v(vdd))
+  let device_stress[12] = terminal_stress(v(x\{$load\}.clkd), v(x\{$load\}.clkb), v(vss))
+  let device_stress[13] = terminal_stress(v(x\{$load\}.clkd), v(x\{$load\}.clkb), v(vdd))
+  let device_stress[14] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkb), v(a))
+  let device_stress[15] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkd), v(a))
+  let device_stress[16] = terminal_stress(v(x\{$load\}.z), v(x\{$load\}.clkd), v(vss))
+  let device_stress[17] = terminal_stress(v(\{$load\}), v(x\{$load\}.z), v(\{$load\}))
 
   * Keep the largest, and where it is
   let device = 0
-  while device lt 17
+  while device lt 18
     if device_stress[device] gt stress_v
       let stress_v = device_stress[device]
       let worst = device + 1

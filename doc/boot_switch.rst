@@ -52,7 +52,7 @@ Injection and its compensation
 
 A constant gate drive makes the channel charge independent of the signal, but not the overlap charge. After the channel has opened, G still falls from about A plus the threshold to VSS, and the overlap of MS and the wiring between G, BOT and B put a charge on B that follows A. The cell compensates it. Z, the gate of MDM, whose source and drain are both on B, sits on VSS while the switch is on. After turn-off MZN and MZP put Z on A, so that the overlap of MDM lifts B by a charge that follows A with the opposite sign. MZD and MZP act on CLKD, one inverter after the gate's pull-down, so that Z rises after the channel has opened.
 
-MDM is sized on the extracted cell, where the wiring of B to BOT and G adds to the overlap. At 2.2 um the largest spread is 0.13 mV over the corners of the full form. On the schematic alone the same device over-compensates, and the spread is 2.10 to 2.20 mV at the five corners of the rows (``signoff sim signoff/boot_switch.toml boot_switch_tran --schematic`` on the working tree after commit c5d7b97 with MYV added). If you change the layout, size MDM again on its extraction.
+MDM is sized on the extracted cell, where the wiring of B to BOT and G adds to the overlap. At 2.2 um the largest spread is 0.13 mV over the corners of the full form. On the schematic alone the same device over-compensates, and the spread is 2.10 to 2.20 mV at the five corners of the rows (``signoff sim signoff/boot_switch.toml boot_switch_tran --schematic`` at commit dc28148). If you change the layout, size MDM again on its extraction.
 
 Ports
 -----
@@ -85,7 +85,7 @@ Four guarded groups stand in one column, from the bottom the compensation device
 
 The trunk of Y runs at the left end, beside CLK, because it now reaches down to MYV. In its old place beside the other lifted nets it ran along B for most of the cell's height, its rise at turn-off put a charge on B that follows A, and the spread read 0.41 to 0.64 mV at the five corners of the rows. If you move the trunks, keep Y away from B.
 
-The cell is 2,934 um2 (``signoff run signoff/boot_switch.toml`` on the working tree after commit c5d7b97 with MYV added).
+The cell is 2,934 um2 (``signoff run signoff/boot_switch.toml`` at commit dc28148).
 
 Benches
 -------
@@ -142,7 +142,7 @@ The rows are in ``signoff/boot_switch.design.toml`` and hold at tt, ss_cold, ss_
 Results
 -------
 
-The figures below are from ``signoff run signoff/boot_switch_full.toml`` on the working tree after commit c5d7b97 with MYV added, on the extracted cell, at the ten corners of the residue amplifier's full form. The run ends in SIGNOFF PASS.
+The figures below are from ``signoff run signoff/boot_switch_full.toml`` at commit dc28148, on the extracted cell, at the ten corners of the residue amplifier's full form. The run ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ comparator: DA comparator
 
 ``comparator`` reads the polarity of the virtual ground in each of the eight DA steps. It is a double-tail latch-type comparator: a pMOS input stage for the VCMI common mode of about 0.3 V, clocked through its drain resets, an nMOS-tailed latch whose outputs start at VDD, and an SR latch that holds the decision for the SA logic. An enable input EN turns the first stage's tail off between conversions. You find the schematic writer in ``blocks/comparator/schematic.py``, which holds every size and writes ``comparator.sch`` and ``comparator.sym``, and the layout recipe in ``blocks/comparator/layout.py``.
 
-The drawn cell with its enable meets the rows decision_time and kickback after extraction at the five corners of the short form, and the row comparator_offset at four of them. At tt_1v2 one of the 40 offset samples stops in ngspice, so that row is not measured there (see With the enable). Its offset sigma is 1.97 mV at tt, within the design target of 2 mV. The full form's figures below were taken on the cell before the enable. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
+The drawn cell with its enable meets the rows decision_time and kickback after extraction at the five corners of the short form, and the row comparator_offset at all five, 2.01 mV at tt_1v2 (see With the enable). Its offset sigma is 1.97 mV at tt, within the design target of 2 mV. The full form's figures below were taken on the cell before the enable. It misses the stretch row comparator_noise by a factor of about two, and its inputs load the virtual ground with about 71 fF each, more than the plan allows for (see Input capacitance).
 
 Circuit
 -------
@@ -224,7 +224,7 @@ The figures come from ``signoff sim signoff/residue_amp.toml comp_delay --schema
      - 3.56
      - 74.9
 
-The supply current is the average over one 2 ns step. With the enable, ``signoff sim signoff/residue_amp_short.toml comp_delay --corner tt --schematic`` on the working tree after commit 85cb187 with the enable added gives the same decision time, kickback and supply current at tt to the printed digit.
+The supply current is the average over one 2 ns step. With the enable, ``signoff sim signoff/residue_amp_short.toml comp_delay --corner tt --schematic`` at commit c5d7b97 gives the same decision time, kickback and supply current at tt to the printed digit.
 
 .. figure:: pictures/comparator_delay.png
 
@@ -355,7 +355,7 @@ The decision_time row (at most 0.9 ns) holds with 93 ps to spare at ss_hot, and 
 With the enable
 ~~~~~~~~~~~~~~~
 
-``signoff sim signoff/residue_amp_short.toml comp_delay --corner C -j 3`` and ``signoff sim signoff/residue_amp_short.toml comp_offset --corner C -j 3``, which runs the row's 40 samples, give these figures at each corner C of the short form, on the working tree after commit 85cb187 with the enable added. ``--samples 40`` at tt gives the same sigma.
+``signoff sim signoff/residue_amp_short.toml comp_delay --corner C -j 3`` and ``signoff sim signoff/residue_amp_short.toml comp_offset --corner C -j 3``, which runs the row's 40 samples, give these figures at each corner C of the short form, at commit c5d7b97. ``--samples 40`` at tt gives the same sigma.
 
 .. list-table::
    :header-rows: 1
@@ -400,17 +400,17 @@ With the enable
      - 0.176
      - -1.050
      - 640
-     - not measured
-     - -4.93 to +3.86 (39 samples)
+     - 2.01 (commit dc28148)
+     - -4.93 to +3.86
 
 Against the cell before the enable, the supply current moves by less than 1 uA and the kickback by at most 8 nV. The trip point moves by 50 uV at ss_cold and by 13 uV at ff_hot, and not at the other three corners. The decision time is 2.3 to 4.3 ps longer at tt, ss_hot and tt_1v2 and 0.5 ps shorter at ff_hot. At ss_cold it reads 22 ps shorter, because the timed decisions sit about the lower centre. Timed by hand about the same centre, the cell with the enable takes 4.8 to 7.4 ps longer there too. The decision_time row holds with 89 ps to spare at ss_hot.
 
-The offset sigma is 0.12 to 0.16 mV higher than in the table of the full form (see Offset) at the four corners where it is measured. The extraction numbers the devices anew, so each seed draws the mismatch of other devices, and the 40 samples are a new draw. The spread between draws is larger than the change. With ``--seed 2``, the same run at tt gives 1.84 mV on the cell with the enable and 2.26 mV on the cell before it. A hand run of comp_offset without mismatch reads -1.078 mV on both cells. At tt_1v2 the transient of sample 24 stops at 12.4 ns with a time step that ngspice cannot shrink further at LP, so the row is not measured there. The same deck with reltol 1e-5 or method=trap reads -0.371 mV for that sample, which with the other 39 gives a sigma of 2.01 mV. These are hand runs, not a figure of the row.
+The offset sigma is 0.12 to 0.16 mV higher than in the table of the full form (see Offset) at the four corners where it is measured. The extraction numbers the devices anew, so each seed draws the mismatch of other devices, and the 40 samples are a new draw. The spread between draws is larger than the change. With ``--seed 2``, the same run at tt gives 1.84 mV on the cell with the enable and 2.26 mV on the cell before it. A hand run of comp_offset without mismatch reads -1.078 mV on both cells. At commit c5d7b97 the transient of sample 24 at tt_1v2 stopped at 12.4 ns with a time step that ngspice could not shrink further at LP. The bench now gives every node 1 TOhm to ground, and ``signoff sim signoff/residue_amp_short.toml comp_offset --corner tt_1v2`` at commit dc28148 measures all 40 samples with a sigma of 2.01 mV. In that sample's deck the option reads -0.346 mV, against -0.371 mV with trap or reltol 1e-5 and -0.346 mV with a tmax of 100 ps. The other four corners of the table ran before the option was added.
 
 Supply current
 --------------
 
-comp_current gives these figures on the extracted cell. It has no [[bench]] entry in the configuration yet, so its deck ran by hand in a copy of the run folder ``DIR/spec/comp_delay/C`` that ``signoff sim signoff/residue_amp_short.toml comp_delay --corner C --out DIR`` leaves, with the lines after the cell's include replaced by ``build/bench/comp_current.spice`` without its own comparator, as ``SPICE_USERINIT_DIR=DIR/spice ngspice -b run.sp``, on the working tree after commit 85cb187 with the enable added.
+comp_current gives these figures on the extracted cell. Its deck ran by hand, before its [[bench]] entry was added, in a copy of the run folder ``DIR/spec/comp_delay/C`` that ``signoff sim signoff/residue_amp_short.toml comp_delay --corner C --out DIR`` leaves, with the lines after the cell's include replaced by ``build/bench/comp_current.spice`` without its own comparator, as ``SPICE_USERINIT_DIR=DIR/spice ngspice -b run.sp``, at commit c5d7b97.
 
 .. list-table::
    :header-rows: 1
@@ -563,10 +563,9 @@ What is not done
 
 - The stretch row comparator_noise is missed at every corner, by a factor of 1.5 to 2.0 on the drawn cell.
 - The inputs load the virtual ground with about 71 fF each, which lowers beta below the plan's 0.17 (see Input capacitance).
-- The offset sigma is 2.06 mV at fs, just above the design target of 2 mV (see Offset). With the enable it is 2.00 mV at ff_hot, and 2.01 mV at tt_1v2 with one sample from a hand run (see With the enable).
-- At tt_1v2 sample 24 of comp_offset stops in ngspice on the cell with the enable, so the row comparator_offset is not measured at that corner.
+- The offset sigma is 2.06 mV at fs, just above the design target of 2 mV (see Offset). With the enable it is 2.00 mV at ff_hot, and 2.01 mV at tt_1v2 (see With the enable).
 - The full form has not been run on the cell with the enable.
-- comp_current has no [[bench]] entry and ran by hand.
+- comp_current ran by hand, before its [[bench]] entry was added.
 - With EN low, the cell draws less only while CLKC stays low (see Enable).
 - With mismatch, 3 of 40 samples at ss_cold take 0.901 to 0.956 ns to decide 0.2 mV, past the 0.9 ns that the decision_time row allows without mismatch (see Decisions with mismatch).
 - One extracted offset run takes about 11 s against its budget of 2 s.

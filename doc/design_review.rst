@@ -100,7 +100,7 @@ Findings on the revised plan
      - Each C-DAC step reaches the virtual ground through the PH2 feedback switch, and a plain gate of 12.4 kOhm at ss_cold leaves a time constant of 0.8 ns against a step window of 1.0 ns.
      - blocks the residue rows
      - The feedback switch is the constant-VGS cell ``boot_switch`` of at most 2 kOhm, the SA logic sets its delays, and the residue bench prints step_settling_lsb.
-     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 620 Ohm at worst with MYV (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). On the top cell's schematic, with ``boot_switch`` as the feedback switch, step_settling_lsb is 0.08 to 0.23 LSB at nine corners of the full form and 0.62 LSB at ff_hot (``doc/residue_amp.rst``).
+     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 620 Ohm at worst with MYV (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). On the top cell's schematic, with ``boot_switch`` as the feedback switch, step_settling_lsb is 0.08 to 0.23 LSB at eight corners of the full form, 0.62 LSB at ff_hot and 0.38 LSB at ff_cold_1v2 (``doc/residue_amp.rst``).
    * - R11
      - Charge balance holds only for capacitance from Vx to nets that stand still between sampling and read. About 1 um of parallel wire to a moving net uses the row's margin, so the row passes in schematic runs and fails after extraction with no figure that names the cause.
      - risks the residue rows
@@ -110,7 +110,7 @@ Findings on the revised plan
      - A plain-gate output clamp leaves the op-amp a gain of 11 to 20 from Vx at ss_cold, so its outputs move during the DA steps and couple back into Vx through the input pair.
      - risks the residue rows
      - Keep the clamp's gm R at most 0.1, or switch off the input pair's tail while PHOP is low, and let the residue bench print opamp_excursion_v.
-     - ``tests/test_residue_bench.py`` on the behavioural stand-in: opamp_excursion_v reads 6.2 uV with an ideal clamp and 168.5 mV with a clamp of 20 kOhm (``doc/residue_bench.rst``). The top cell's schematic clamps with one ``boot_switch`` a side, a gm R of about 0.6, not 0.1, and reads opamp_excursion_v of 6.8 to 10.0 mV over the full form's corners. Four clamps a side at ss_cold left step_settling_lsb as it was (``doc/residue_amp.rst``, Clamp).
+     - ``tests/test_residue_bench.py`` on the behavioural stand-in: opamp_excursion_v reads 6.2 uV with an ideal clamp and 168.5 mV with a clamp of 20 kOhm (``doc/residue_bench.rst``). The top cell's schematic clamps with one ``boot_switch`` a side, a gm R of about 0.6, not 0.1, and reads opamp_excursion_v of 6.6 to 10.0 mV over the full form's corners. Four clamps a side at ss_cold left step_settling_lsb as it was (``doc/residue_amp.rst``, Clamp).
    * - R13
      - The PHOP switch's pole was estimated with the wrong capacitance, and a plain gate large enough for it injects a charge that follows the residue.
      - risks the residue rows
@@ -138,7 +138,7 @@ Review of the top cell
      - During the DA steps each sampling unit's bottom plate is held only by its reference switch, so a C-DAC step first reaches Vx as if the plates floated and then relaxes as the switches recharge them. A plain gate at the mid level is 12.4 kOhm or more at ss_cold and leaves about 9 LSB of a 64-LSB step at the next decision.
      - blocks the residue rows
      - The reference switches are part of the DA step path and are at most 2 kOhm at every corner: transmission gates at VREFP and VREFN, a constant-VGS switch at the mid level. step_settling_lsb becomes a project row of at most 0.25 LSB, the stand-in gets reference switches as resistors, and the bench reads its LSB toggle after Vx has settled.
-     - The project row reference_switch_ron on the schematic of ``reference_switch``: 355 Ohm at worst (ss_cold) over the full form's corners, and the mid level is ``boot_switch`` (``doc/residue_amp.rst``). The project row step_settling on the schematic of ``residue_amp``: 0.08 to 0.23 LSB at nine corners, missed at ff_hot (0.62 LSB) by a drift from leakage, not by settling, and on the pending list. ``tests/test_residue_bench.py`` on the stand-in: 0.018 LSB with 1 kOhm reference switches and 9.23 LSB with 12.4 kOhm, and a copy of the deck that reads the toggle before Vx has settled voids (``doc/residue_bench.rst``). The layout's rows come with part 2.
+     - The project row reference_switch_ron on the schematic of ``reference_switch``: 355 Ohm at worst (ss_cold) over the full form's corners, and the mid level is ``boot_switch`` (``doc/residue_amp.rst``). The project row step_settling on the schematic of ``residue_amp``: 0.08 to 0.23 LSB at eight corners of the full form, missed at ff_hot (0.62 LSB) by a drift from leakage and at ff_cold_1v2 (0.38 LSB) at the first DA step, and on the pending list. ``tests/test_residue_bench.py`` on the stand-in: 0.018 LSB with 1 kOhm reference switches and 9.23 LSB with 12.4 kOhm, and a copy of the deck that reads the toggle before Vx has settled voids (``doc/residue_bench.rst``). The layout's rows come with part 2.
    * - T2
      - Limits on each class of coupling to Vx, each allowed the whole budget, pass together while their sum fails residue_charge_balance, and the classes left out the reference-switch gates and COMPP and COMPN.
      - risks the residue rows

@@ -67,7 +67,7 @@ The run holds six conversions. The ideal sub-ADC of the bench sets UP0, UP1 and 
      - +3
      - 0
 
-After the sixth read, at 299 ns, the phases stop with PH2 and CLAMP high. TOGGLE rises at 308 ns and inverts D0, and the transient ends at 319 ns. Each output carries a 150 fF next-stage load.
+Until 50 ps into the run, PH1E and PH1 stand high and CLAMP low. The operating point then finds every node of the drawn cell on a switch and every constant-VGS switch with its boost capacitor charged, and each phase goes on as its repeating waveform. After the sixth read, at 299 ns, the phases stop with PH2 and CLAMP high. TOGGLE rises at 308 ns and inverts D0, and the transient ends at 319 ns. Each output carries a 150 fF next-stage load. The transient steps by at most 500 ps.
 
 Figures
 -------
@@ -302,9 +302,9 @@ The nominal spread of 0.96 LSB is where the six residues happen to leave their f
 Run time
 --------
 
-One run of the bench on the stand-in takes 2.0 s on one core (the nominal case of the test above), of which about 1.3 s is the evaluation of the stand-in's behavioural sources. The extracted top cell will set the bench's time in the specification, against a budget of 40 s a run.
+One run of the bench on the stand-in takes 2.0 s on one core (the nominal case of the test above), of which about 1.3 s is the evaluation of the stand-in's behavioural sources. The top cell sets the bench's time in the specification. Its schematic takes 170 s a run, against a budget of 40 s a run (``doc/residue_amp.rst``).
 
 What is not run yet
 -------------------
 
-The top cell ``residue_amp`` is not drawn, so the bench has not run on transistors, and its rows residue_error, residue_error_corners and residue_charge_balance stay in ``signoff/pending``. signoff refuses a configuration whose bench names a cell that has no layout, so the bench enters ``signoff/residue_amp.design.toml`` together with the top cell.
+The top cell ``residue_amp`` has a schematic but no layout yet, so its rows residue_error, residue_error_corners, residue_charge_balance and step_settling run on the schematic (``doc/residue_amp.rst``) and stay in ``signoff/pending`` for the layout.
