@@ -14,7 +14,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 STAND_IN = REPOSITORY / "tests" / "cases" / "residue" / "residue_amp.spice"
 DECK = REPOSITORY / "build" / "bench" / "residue.spice"
 LIMITS = REPOSITORY / "signoff" / "residue_amp_short.limits.toml"
-DESIGN = REPOSITORY / "signoff" / "residue_amp.design.toml"
+DESIGN = REPOSITORY / "signoff" / "residue_amp.top.toml"
 
 # Bench supply, as signoff sets it at the tt corner
 VDD = 1.08
@@ -117,7 +117,7 @@ def run(deck, folder, stand_in_text=None, deck_text=None, **settings):
 
 
 def design_limit(name, figure_name):
-    """The max of a project row of the design file."""
+    """The max of a project row of the top cell's file."""
     rows = [row for row in tomllib.loads(DESIGN.read_text()).get("spec", []) if row.get("name") == name]
     assert rows and rows[0].get("max") is not None, f"{DESIGN} has no {name} row with a max"
     assert rows[0].get("figure") == figure_name, f"{DESIGN}: {name} judges {rows[0].get('figure')}"

@@ -24,7 +24,7 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 |---|---|
 | `make signoff` | installs the Python dependencies, builds every netlist, bench deck and layout from source and runs `signoff run` on the primitive gallery, on the short form of the residue amplifier and on the constant-VGS switch (`signoff/boot_switch.toml`) |
 | `make test` | runs the tests, then the builds and sign-offs of the gallery, the residue amplifier and the switch, then prints `signoff/pending` |
-| `make signoff-full` | runs the full specification of the residue amplifier, which a release needs |
+| `make signoff-full` | runs the full specification of the residue amplifier, which a release needs, and with it the residue bench on the top cell's schematic (`signoff/residue_amp.top.toml`) |
 
 `.ci/run` calls `make test` with an empty home folder.
 
@@ -37,7 +37,7 @@ The project needs the `signoff` command. It judges DRC, LVS, extraction, the ben
 5. `cleat.magic.build` writes `build/tcl/CELL.tcl`, runs Magic in batch and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`.
 6. `signoff run` checks the GDS against the netlist.
 
-The top cell's schematic is written by `blocks/residue_amp/schematic.py` from the cells' symbols, and xschem netlists it with every cell beneath it into `build/netlist/residue_amp.spice`. Until its layout exists, signoff runs its rows on that schematic.
+The top cell's schematic is written by `blocks/residue_amp/schematic.py` from the cells' symbols, and xschem netlists it with every cell beneath it into `build/netlist/residue_amp.spice`. Until its layout exists, signoff runs its rows on that schematic in the full form. The short form leaves the residue bench out, because one run on the schematic takes 150 to 170 s and its 45 runs would need over an hour of CI's two cores, so its residue rows stay on the pending list.
 
 Bench schematics under `benches/` are netlisted into `build/bench/BENCH.spice`, and signoff runs them on the extracted cells.
 
