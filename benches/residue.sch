@@ -206,32 +206,57 @@ meas tran out_before find vout at=307.9n
 meas tran out_after find vout at=318n
 meas tran code_before find code at=307.9n
 meas tran code_after find code at=318n
-let code_step = code_after - code_before
+
+* Round the code reads
+* The code is a whole number at every time point, but a read between two time points can miss it by a
+* rounding error. A read further than 0.01 from a whole number falls on a moving D line and voids the run.
 let void = 0
+let code_before_whole = floor(code_before + 0.5)
+let code_after_whole = floor(code_after + 0.5)
+let code_miss_before = abs(code_before - code_before_whole)
+let code_miss_after = abs(code_after - code_after_whole)
+if (code_miss_before gt 0.01) or (code_miss_after gt 0.01)
+  echo Error: residue: a code read falls between two codes, $&code_before and $&code_after
+  let void = 1
+end
+let code_step = code_after_whole - code_before_whole
 if abs(code_step) ne 1
   echo Error: residue: the toggle moved the code by $&code_step, not by one
   let void = 1
   let code_step = 1
 end
-let lsb_v = (vx_after - vx_before) / code_step
-let lsb_out_v = (out_after - out_before) / code_step
+
+* Read each side three times, 2 ns apart
+meas tran vx_before_first find vx at=303.9n
+meas tran vx_before_early find vx at=305.9n
+meas tran vx_after_first find vx at=314n
+meas tran vx_after_early find vx at=316n
+meas tran out_before_early find vout at=305.9n
+meas tran out_after_early find vout at=316n
 
 * Check that Vx has settled on each side of the toggle
-* Read Vx 2 ns before each read too. A pair that differs by more than 0.01 of the design LSB shows a slow mode
-* that would leave part of the step out of lsb_v.
-meas tran vx_before_early find vx at=305.9n
-meas tran vx_after_early find vx at=316n
+* A slow mode bends the wave, so that its two steps on one side differ. A bend of more than 0.01 of the
+* design LSB shows a mode that would leave part of the step out of lsb_v. A steady drift does not bend it.
 let settle_limit = 0.01 * lsb_design
-let movement_before = abs(vx_before - vx_before_early)
-let movement_after = abs(vx_after - vx_after_early)
-if movement_before gt settle_limit
-  echo Error: residue: Vx still moves by $&movement_before V between its two reads before the toggle against at most $&settle_limit V
+let bend_before = abs((vx_before - vx_before_early) - (vx_before_early - vx_before_first))
+let bend_after = abs((vx_after - vx_after_early) - (vx_after_early - vx_after_first))
+if bend_before gt settle_limit
+  echo Error: residue: Vx still settles before the toggle, its steps differ by $&bend_before V against at most $&settle_limit V
   let void = 1
 end
-if movement_after gt settle_limit
-  echo Error: residue: Vx still moves by $&movement_after V between its two reads after the toggle against at most $&settle_limit V
+if bend_after gt settle_limit
+  echo Error: residue: Vx still settles after the toggle, its steps differ by $&bend_after V against at most $&settle_limit V
   let void = 1
 end
+
+* Take out a steady drift
+* Vx and the outputs of the drawn cell drift by up to a few uV per ns after the DA steps, from leakage that
+* the toggle does not cause. Take the mean slope of the last step on each side as the drift and remove it over
+* the 10.1 ns between the reads.
+let vx_drift = ((vx_before - vx_before_early) + (vx_after - vx_after_early)) / 4n
+let out_drift = ((out_before - out_before_early) + (out_after - out_after_early)) / 4n
+let lsb_v = (vx_after - vx_before - vx_drift * 10.1n) / code_step
+let lsb_out_v = (out_after - out_before - out_drift * 10.1n) / code_step
 
 * Check the toggle's size and sense
 * A step outside 0.5 to 2 times its design value, or of the wrong sign, means that the measurement is broken.

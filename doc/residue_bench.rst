@@ -127,7 +127,7 @@ LSB toggle
 
 The toggle reaches Vx through the same slow mode as the DA steps (design review T1). A step at the output reaches Vx at once through the feedback unit, while each sampling unit's bottom plate is still held only by its own parasitic, so Vx first takes 1.79 times its settled step on the stand-in's sizes. Vx then relaxes as the reference switches recharge the plates, with a time constant of R (Cb + Cu Cx / (3 Cu + Cx)). Here R is the reference switch, Cb the 10 fF bottom-plate parasitic, Cu the 60.5 fF unit and Cx the rest of the virtual ground, 158 fF on the stand-in. That is 38 fF times R, or 0.47 ns at 12.4 kOhm, so 0.79 LSB of the toggle settles with that time constant.
 
-The bench therefore reads each side of the toggle about 10 ns after the D lines move. The last DA step moves them near 297.7 ns and the toggle near 308.1 ns. It also reads Vx 2 ns before each of these reads.
+The bench therefore reads each side of the toggle about 10 ns after the D lines move. The last DA step moves them near 297.7 ns and the toggle near 308.1 ns. It reads Vx three times on each side, 2 ns apart, and the output twice.
 
 .. list-table::
    :header-rows: 1
@@ -135,20 +135,30 @@ The bench therefore reads each side of the toggle about 10 ns after the D lines 
    * - read
      - time
      - after the D lines move
-   * - before the toggle, settle check
+   * - before the toggle, Vx
+     - 303.9 ns
+     - 6.2 ns
+   * - before the toggle, Vx and output
      - 305.9 ns
      - 8.2 ns
    * - before the toggle, Vx, output and code
      - 307.9 ns
      - 10.2 ns
-   * - after the toggle, settle check
+   * - after the toggle, Vx
+     - 314 ns
+     - 5.9 ns
+   * - after the toggle, Vx and output
      - 316 ns
      - 7.9 ns
    * - after the toggle, Vx, output and code
      - 318 ns
      - 9.9 ns
 
-At 12.4 kOhm the reads come 21 time constants after the step and leave less than 1e-9 LSB. The run is void when the two reads on either side differ by more than 0.01 of the design LSB (2 uV). For a mode of the toggle's 0.79 LSB, a time constant of up to 2 ns passes this check and leaves at most 0.005 LSB in the read, and one from about 2.1 ns to 150 ns voids the run. The later toggle adds 12 ns of quiet transient, which the step control crosses in steps of 100 ps.
+A slow mode bends the wave, so that the two 2 ns steps of Vx on one side differ. The run is void when they differ by more than 0.01 of the design LSB (2 uV) on either side. At 12.4 kOhm the reads come 13 to 21 time constants after the step and leave less than 1e-5 LSB. A steady drift does not bend the wave. In some mismatch samples the drawn cell's Vx and outputs drift by up to a few uV per ns after the DA steps, from leakage that the toggle does not cause, and over the 10.1 ns between the reads that is up to a tenth of an LSB. The bench takes the mean slope of the last 2 ns step on each side as the drift and removes it from both steps before it divides by the code step.
+
+The code is a whole number at every time point, but a read between two time points can miss it by a rounding error, which made a step of one read as not one in some mismatch samples. The bench rounds each code read and voids the run when a read lies more than 0.01 from a whole number, which would mean a D line moving at the read.
+
+``python3 -m pytest -q tests/test_residue_bench.py -k drift`` leaks 0.55 nA into each side of the stand-in's Vx from 299 ns on, 1.5 uV per ns on each side. The raw step reads 0.2546 mV against 0.2206 mV by hand, and lsb_v 0.2215 mV.
 
 SA logic
 --------

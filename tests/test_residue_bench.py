@@ -325,12 +325,30 @@ def test_early_toggle_read(deck, tmp_path, side, resistance):
 
     # Check that the slow plates void the run and the fast ones still measure the LSB
     if resistance == "12.4k":
-        with pytest.raises(BenchError, match="still moves") as caught:
+        with pytest.raises(BenchError, match="still settles") as caught:
             run(deck, tmp_path, deck_text=text, ron_reference=resistance)
         print(f"  {caught.value}")
     else:
         figures = read_figures(run(deck, tmp_path, deck_text=text, ron_reference=resistance))
         check_lsb_against_hand(figures, f"early reads, ron_reference {resistance}")
+
+
+# Drift through the toggle
+def test_steady_drift_is_removed(deck, tmp_path):
+    # Leak a steady current into each side of Vx from the last read on, 1.5 uV per ns on each side
+    # The drawn cell drifts by a few uV per ns after the DA steps. Over the 10.1 ns between the toggle's reads
+    # this drift moves Vx by about 14 % of an LSB, which the bench must take out.
+    leak = 1.5e-6 / 1e-9 * (3 * UNIT_F + PARASITIC_F + 3 * 10e-15 + 50e-15)
+    text = stand_in().replace(".ends residue_amp", f"Idriftp VSS VXP pwl(0 0 299n 0 299.1n {leak:.4e})\n"
+                              f"Idriftn VXN VSS pwl(0 0 299n 0 299.1n {leak:.4e})\n.ends residue_amp")
+    figures = read_figures(run(deck, tmp_path, stand_in_text=text))
+
+    # Check that the raw step carries the drift and the LSB does not
+    virtual, _ = hand_lsb()
+    raw = abs(figure(figures, "vx_after", "drift") - figure(figures, "vx_before", "drift"))
+    print(f"  raw step {raw * 1e3:.4f} mV against {virtual * 1e3:.4f} mV by hand")
+    assert abs(raw / virtual - 1) > 2 * LSB_TOLERANCE, "the planted drift does not show in the raw step"
+    check_lsb_against_hand(figures, "steady drift")
 
 
 # Supply current
