@@ -140,6 +140,12 @@ C {capa.sym} 500 120 0 0 {name=Cnextn value=150f m=1}
 C {lab_pin.sym} 500 90 0 0 {name=l94 lab=VOUTN}
 C {lab_pin.sym} 500 150 0 0 {name=l95 lab=VSS}
 C {code_shown.sym} 600 -1000 0 0 {name=DRIVE only_toplevel=true value="
+* Leakage of every node
+* Give each node 1 TOhm to ground. Without it, mismatch sample 20 at ss_cold at commit 82dfe95 stopped on a
+* time step that ngspice could not shrink, during a decision of the third conversion, and with it the same
+* sample runs through. It moves Vx by less than 1 uV in a run.
+.option rshunt=1e12
+
 * Virtual-ground common mode and differential reference, VREFP - VREFN
 .param vcmi = 0.3
 .param vref = 0.4

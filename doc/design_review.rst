@@ -19,7 +19,7 @@ Findings on the first plan
      - The full specification needs several core-hours of extracted residue and comparator runs, far beyond a 60-minute CI on two cores.
      - blocks CI
      - CI runs the locked short form. The full form runs before a release. The comparator offset is found by a search inside one transient. Each bench has a time budget.
-     - Not built yet for the top cell. The wall time of each step of ``.ci/run`` is printed by ``make test``, and each bench's first extracted run time goes into its datasheet. On two cores (``taskset -c 0,1 .ci/run`` on a clean clone) CI took 1,184 s at commit 521a8ae and 753 s at commit 3e9ac02, run one after the other, and the residue amplifier's short form 952 s and 529 s of it. The offset search in one transient (``doc/comparator.rst``), the code walk of cdac_weights (``doc/cdac_da.rst``) and the coarser first phase of comp_delay made the difference.
+     - Not built yet for the top cell. The wall time of each step of ``.ci/run`` is printed by ``make test``, and each bench's first extracted run time goes into its datasheet. On two cores (``taskset -c 0,1 .ci/run`` on a clean clone) CI took 1,184 s at commit 521a8ae and 753 s at commit 3e9ac02, run one after the other, and the residue amplifier's short form 952 s and 529 s of it. The offset search in one transient (``doc/comparator.rst``), the code walk of cdac_weights (``doc/cdac_da.rst``) and the coarser first phase of comp_delay made the difference. At commit 82dfe95 CI took 846 s on two cores while other simulations shared the machine. The residue bench on the top cell's schematic takes 150 to 170 s a run, so its 45 runs of the short form would need about an hour of the two cores, and it runs only in the full form until the block is faster (``doc/residue_amp.rst``, Run time).
    * - R2
      - With PHOP open the op-amp runs open loop and unloaded, rails its outputs and disturbs the virtual ground through its input pair.
      - risks the residue rows
@@ -100,7 +100,7 @@ Findings on the revised plan
      - Each C-DAC step reaches the virtual ground through the PH2 feedback switch, and a plain gate of 12.4 kOhm at ss_cold leaves a time constant of 0.8 ns against a step window of 1.0 ns.
      - blocks the residue rows
      - The feedback switch is the constant-VGS cell ``boot_switch`` of at most 2 kOhm, the SA logic sets its delays, and the residue bench prints step_settling_lsb.
-     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 620 Ohm at worst with MYV (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). On the top cell's schematic, with ``boot_switch`` as the feedback switch, step_settling_lsb is 0.08 to 0.23 LSB at eight corners of the full form, 0.62 LSB at ff_hot and 0.38 LSB at ff_cold_1v2 (``doc/residue_amp.rst``).
+     - ``boot_switch`` meets ron_max at every corner of the full form after extraction, 620 Ohm at worst with MYV (``doc/boot_switch.rst``). ``tests/test_sa_logic.py`` checks that the SA logic sets every delay, and ``tests/test_residue_bench.py`` on the behavioural stand-in gives step_settling_lsb 0.018 with a 50 Ohm feedback switch and 12.5 with 12.4 kOhm (``doc/residue_bench.rst``). On the top cell's schematic, with ``boot_switch`` as the feedback switch, step_settling_lsb is 0.11 to 0.24 LSB at six corners of the full form and 0.27 to 0.64 LSB at ff_cold, tt_1v2, ff_cold_1v2 and ff_hot, where the figure also carries its own LSB measurement's error times up to 64 (``doc/residue_amp.rst``).
    * - R11
      - Charge balance holds only for capacitance from Vx to nets that stand still between sampling and read. About 1 um of parallel wire to a moving net uses the row's margin, so the row passes in schematic runs and fails after extraction with no figure that names the cause.
      - risks the residue rows
@@ -138,7 +138,7 @@ Review of the top cell
      - During the DA steps each sampling unit's bottom plate is held only by its reference switch, so a C-DAC step first reaches Vx as if the plates floated and then relaxes as the switches recharge them. A plain gate at the mid level is 12.4 kOhm or more at ss_cold and leaves about 9 LSB of a 64-LSB step at the next decision.
      - blocks the residue rows
      - The reference switches are part of the DA step path and are at most 2 kOhm at every corner: transmission gates at VREFP and VREFN, a constant-VGS switch at the mid level. step_settling_lsb becomes a project row of at most 0.25 LSB, the stand-in gets reference switches as resistors, and the bench reads its LSB toggle after Vx has settled.
-     - The project row reference_switch_ron on the schematic of ``reference_switch``: 355 Ohm at worst (ss_cold) over the full form's corners, and the mid level is ``boot_switch`` (``doc/residue_amp.rst``). The project row step_settling on the schematic of ``residue_amp``: 0.08 to 0.23 LSB at eight corners of the full form, missed at ff_hot (0.62 LSB) by a drift from leakage and at ff_cold_1v2 (0.38 LSB) at the first DA step, and on the pending list. ``tests/test_residue_bench.py`` on the stand-in: 0.018 LSB with 1 kOhm reference switches and 9.23 LSB with 12.4 kOhm, and a copy of the deck that reads the toggle before Vx has settled voids (``doc/residue_bench.rst``). The layout's rows come with part 2.
+     - The project row reference_switch_ron on the schematic of ``reference_switch``: 355 Ohm at worst (ss_cold) over the full form's corners, and the mid level is ``boot_switch`` (``doc/residue_amp.rst``). The project row step_settling on the schematic of ``residue_amp``: 0.11 to 0.24 LSB at six corners of the full form, missed at ff_hot (0.64 LSB) by a drift from leakage, at ff_cold_1v2 (0.43 LSB) mostly at the first DA step, and at tt_1v2 and ff_cold (0.29 and 0.27 LSB) within the figure's own error, and on the pending list. ``tests/test_residue_bench.py`` on the stand-in: 0.018 LSB with 1 kOhm reference switches and 9.23 LSB with 12.4 kOhm, and a copy of the deck that reads the toggle before Vx has settled voids (``doc/residue_bench.rst``). The layout's rows come with part 2.
    * - T2
      - Limits on each class of coupling to Vx, each allowed the whole budget, pass together while their sum fails residue_charge_balance, and the classes left out the reference-switch gates and COMPP and COMPN.
      - risks the residue rows
