@@ -26,7 +26,9 @@ SYMBOLS = {cell: f"blocks/{cell}/{cell}.sym" for cell in ("mdac_array", "ota_fc"
 VX_SWITCH_FINGERS = 2
 
 # Output clamps, boot_switch cells in parallel on each op-amp output
-# The op-amp keeps its gain while PHOP is low, so each clamp must hold gm R small (architecture, switch table).
+# The op-amp keeps its gain while PHOP is low. One cell a side leaves gm R at about 0.6, against the 0.1 of the
+# architecture's switch table, and the outputs move by at most 10 mV in the DA steps. Four a side at ss_cold
+# lowered that to 3.4 mV and left step_settling as it was, for 108 more transistors to simulate.
 CLAMPS_PER_SIDE = 1
 
 # Logic, 1 um fingers at the minimum length
