@@ -15,6 +15,10 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 0; append XSCHEM_LIBRARY_PATH :[pwd]'
 
+# The top cell is a subcircuit whose instances, like a bench's, find the block symbols from the root
+XSCHEM_TOP := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]'
+
 GALLERY_MOS := gallery_pmos_pair gallery_nmos_pair gallery_nmos_mirror gallery_pmos_mirror
 GALLERY := $(GALLERY_MOS) gallery_cap_binary gallery_cap_pair
 GALLERY_NETLISTS := $(GALLERY:%=build/netlist/%.spice)
@@ -29,21 +33,17 @@ all: gallery ota_fc mdac_array cdac_da boot_switch comparator benches
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-# Netlists from the schematics
+# Netlists from the schematics, the gallery's and each cell's blocks/CELL/CELL.sch
 build/netlist/%.spice: blocks/gallery/%.sch
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
-build/netlist/ota_fc.spice: blocks/ota_fc/ota_fc.sch
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N ota_fc.spice $<
-	@grep -q '^.subckt ota_fc ' $@ || { echo "xschem wrote no subcircuit ota_fc into $@"; exit 1; }
-
-build/netlist/mdac_array.spice: blocks/mdac_array/mdac_array.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N mdac_array.spice $<
-	@grep -q '^.subckt mdac_array ' $@ || { echo "xschem wrote no subcircuit mdac_array into $@"; exit 1; }
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
 # The C-DAC schematic and symbol are written by a script, which holds the sizes
 blocks/cdac_da/cdac_da.sch blocks/cdac_da/cdac_da.sym: blocks/cdac_da/schematic.py
@@ -53,24 +53,9 @@ blocks/cdac_da/cdac_da.sch blocks/cdac_da/cdac_da.sym: blocks/cdac_da/schematic.
 blocks/comparator/comparator.sch blocks/comparator/comparator.sym: blocks/comparator/schematic.py
 	$(PYTHON) blocks/comparator/schematic.py
 
-build/netlist/comparator.spice: blocks/comparator/comparator.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N comparator.spice $<
-	@grep -q '^.subckt comparator ' $@ || { echo "xschem wrote no subcircuit comparator into $@"; exit 1; }
-
-build/netlist/cdac_da.spice: blocks/cdac_da/cdac_da.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N cdac_da.spice $<
-	@grep -q '^.subckt cdac_da ' $@ || { echo "xschem wrote no subcircuit cdac_da into $@"; exit 1; }
-
 # The switch's schematic and symbol are written by a script too
 blocks/boot_switch/boot_switch.sch blocks/boot_switch/boot_switch.sym: blocks/boot_switch/schematic.py
 	$(PYTHON) blocks/boot_switch/schematic.py
-
-build/netlist/boot_switch.spice: blocks/boot_switch/boot_switch.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N boot_switch.spice $<
-	@grep -q '^.subckt boot_switch ' $@ || { echo "xschem wrote no subcircuit boot_switch into $@"; exit 1; }
 
 # The switch cells of the top cell are written by scripts too
 blocks/sampling_switch/sampling_switch.sch blocks/sampling_switch/sampling_switch.sym: blocks/sampling_switch/schematic.py \
@@ -80,16 +65,6 @@ blocks/sampling_switch/sampling_switch.sch blocks/sampling_switch/sampling_switc
 blocks/reference_switch/reference_switch.sch blocks/reference_switch/reference_switch.sym: \
 	blocks/reference_switch/schematic.py cleat/schematic.py
 	$(PYTHON) blocks/reference_switch/schematic.py
-
-build/netlist/sampling_switch.spice: blocks/sampling_switch/sampling_switch.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N sampling_switch.spice $<
-	@grep -q '^.subckt sampling_switch ' $@ || { echo "xschem wrote no subcircuit sampling_switch into $@"; exit 1; }
-
-build/netlist/reference_switch.spice: blocks/reference_switch/reference_switch.sch
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N reference_switch.spice $<
-	@grep -q '^.subckt reference_switch ' $@ || { echo "xschem wrote no subcircuit reference_switch into $@"; exit 1; }
 
 # The MDAC array's symbol is written by a script
 blocks/mdac_array/mdac_array.sym: blocks/mdac_array/symbol.py cleat/schematic.py
@@ -107,9 +82,7 @@ blocks/residue_amp/residue_amp.sch: blocks/residue_amp/schematic.py cleat/schema
 
 build/netlist/residue_amp.spice: blocks/residue_amp/residue_amp.sch $(TOP_VIEWS)
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]' \
-	  -o build/netlist -N residue_amp.spice $<
+	$(XSCHEM_TOP) -o build/netlist -N residue_amp.spice $<
 	@grep -q '^.subckt residue_amp ' $@ || { echo "xschem wrote no subcircuit residue_amp into $@"; exit 1; }
 
 netlists: $(GALLERY_NETLISTS) build/netlist/ota_fc.spice build/netlist/mdac_array.spice build/netlist/cdac_da.spice \

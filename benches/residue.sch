@@ -182,8 +182,8 @@ C {code_shown.sym} 1600 -1000 0 0 {name=MEASURE only_toplevel=true value="
 .control
 * Transient of six conversions and the LSB toggle
 * Keep tstep and tmax coarse, and let the step control find the fine steps around the decisions. A tmax of
-* 500 ps instead of the tstep's 100 ps takes a fifth of the time points out of the drawn cell's run, mostly in
-* PH1, and moves Vx at the DA steps by at most 4 uV.
+* 500 ps instead of the tstep's 100 ps takes a sixth of the time points out of the drawn cell's run, mostly in
+* PH1, and moves Vx at the DA steps by at most 3 uV.
 tran 100p 319n 0 500p
 let half = v(vdd)[0] / 2
 let vx = v(xdut.vxp) - v(xdut.vxn)

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import time
+from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 # ngspice reports a pause of the transient as "simulation interrupted", and a failure as "interrupted due to error"
@@ -76,6 +77,18 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH, and the bench tests need it"
     return path
+
+
+def make_decks(names, timeout, where):
+    """{name: path} of the bench decks build/bench/NAME.spice, which make rebuilds where their schematics are
+    newer. A failed make fails the test."""
+    repository = Path(__file__).resolve().parents[1]
+    targets = [f"build/bench/{name}.spice" for name in names]
+    print(f"{where}: make {' '.join(targets)}", flush=True)
+    done = subprocess.run([tool("make"), "-C", str(repository), *targets], capture_output=True, text=True,
+                          timeout=timeout)
+    assert done.returncode == 0, f"make {' '.join(targets)} failed:\n{done.stdout}{done.stderr}"
+    return {name: repository / target for name, target in zip(names, targets)}
 
 
 def subcircuit_ports(text, cell, where):

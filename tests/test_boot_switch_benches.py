@@ -2,15 +2,14 @@
 
 import math
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bench_output import (BenchError, check_ports, figure, read_figures, run_ngspice, spice_number, split_deck,
-                          stand_in_parameters, subcircuit_ports, tool)
+from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice,
+                          split_deck, stand_in_parameters, subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "boot_switch"
@@ -66,16 +65,12 @@ class Deck:
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
-    targets = [f"build/bench/{name}.spice" for name in BENCHES]
-    print(f"boot_switch: make {' '.join(targets)}")
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), *targets], capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    assert done.returncode == 0, f"make {' '.join(targets)} failed:\n{done.stdout}{done.stderr}"
+    paths = make_decks(BENCHES, TIMEOUT, "boot_switch")
 
     # Drop each deck's own boot_switch
     found = {}
     for name, instances in BENCHES.items():
-        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        path = paths[name]
         text = path.read_text()
         assert re.search(r"(?m)^\.control\b", text), f"{name}.spice has no control section"
         body, cell = split_deck(text, "boot_switch", path)

@@ -1,14 +1,14 @@
 # cdac_weights and cdac_codes bench cross-check
 
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, split_deck, subcircuit_ports, tool
+from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, split_deck,
+                          subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "cdac_weights"
@@ -75,16 +75,12 @@ def dnl_limit():
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
-    targets = [f"build/bench/{name}.spice" for name in BENCHES]
-    print(f"cdac_weights: make {' '.join(targets)}")
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), *targets], capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    assert done.returncode == 0, f"make {' '.join(targets)} failed:\n{done.stdout}{done.stderr}"
+    paths = make_decks(BENCHES, TIMEOUT, "cdac_weights")
 
     # Drop each deck's own cdac_da
     found = {}
     for name in BENCHES:
-        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        path = paths[name]
         body, cell = split_deck(path.read_text(), "cdac_da", path)
         ports = subcircuit_ports(cell, "cdac_da", path.name)
         assert re.search(r"(?im)^xdut\s.*\scdac_da\s*$", body), f"{name}.spice has no xdut of cdac_da"

@@ -3,15 +3,14 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bench_output import (BenchError, check_ports, figure, read_figures, run_ngspice, spice_number, split_deck,
-                          stand_in_parameters, subcircuit_ports, tool)
+from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, spice_number,
+                          split_deck, stand_in_parameters, subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_delay"
@@ -69,16 +68,12 @@ def kit():
 @pytest.fixture(scope="module")
 def decks():
     # Rebuild the decks when their schematics are newer
-    targets = [f"build/bench/{name}.spice" for name in BENCHES]
-    print(f"comp_delay: make {' '.join(targets)}", flush=True)
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), *targets], capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    assert done.returncode == 0, f"make {' '.join(targets)} failed:\n{done.stdout}{done.stderr}"
+    paths = make_decks(BENCHES, TIMEOUT, "comp_delay")
 
     # Drop each deck's own comparator
     found = {}
     for name in BENCHES:
-        path = REPOSITORY / "build" / "bench" / f"{name}.spice"
+        path = paths[name]
         text = path.read_text()
         assert re.search(r"(?m)^\.control\b", text), f"{name}.spice has no control section"
         body, cell = split_deck(text, "comparator", path)

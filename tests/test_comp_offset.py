@@ -1,13 +1,13 @@
 # comp_offset bench on stand-ins
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, split_deck, subcircuit_ports, tool
+from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, split_deck,
+                          subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_offset"
@@ -82,14 +82,9 @@ class Deck:
 @pytest.fixture(scope="module")
 def deck():
     # Rebuild the deck when its schematic is newer
-    target = f"build/bench/{BENCH}.spice"
-    print(f"{BENCH}: make {target}")
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), target], capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    assert done.returncode == 0, f"make {target} failed:\n{done.stdout}{done.stderr}"
+    path = make_decks([BENCH], TIMEOUT, BENCH)[BENCH]
 
     # Drop the deck's own comparator
-    path = REPOSITORY / target
     body, cell = split_deck(path.read_text(), "comparator", path)
     ports = subcircuit_ports(cell, "comparator", f"{BENCH}.spice")
     assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{BENCH}.spice has no xdut of comparator"

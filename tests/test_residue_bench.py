@@ -2,17 +2,15 @@
 
 import math
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_output import BenchError, check_ports, figure, read_figures, run_ngspice, subcircuit_ports, tool
+from bench_output import BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, subcircuit_ports
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 STAND_IN = REPOSITORY / "tests" / "cases" / "residue" / "residue_amp.spice"
-DECK = REPOSITORY / "build" / "bench" / "residue.spice"
 LIMITS = REPOSITORY / "signoff" / "residue_amp_short.limits.toml"
 DESIGN = REPOSITORY / "signoff" / "residue_amp.top.toml"
 
@@ -61,13 +59,9 @@ def instance_ports(text):
 @pytest.fixture(scope="module")
 def deck():
     # Rebuild the deck when its schematic is newer
-    print("residue: make build/bench/residue.spice", flush=True)
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), "build/bench/residue.spice"], capture_output=True,
-                          text=True, timeout=TIMEOUT)
-    assert done.returncode == 0, f"make build/bench/residue.spice failed:\n{done.stdout}{done.stderr}"
+    text = make_decks(["residue"], TIMEOUT, "residue")["residue"].read_text()
 
     # Check that the deck leaves the cell to the run
-    text = DECK.read_text()
     assert re.search(r"(?m)^\.control\b", text), "residue.spice has no control section"
     assert not re.search(r"(?im)^\.subckt\s+residue_amp\b", text), "residue.spice defines residue_amp itself"
     ports = instance_ports(text)

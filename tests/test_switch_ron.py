@@ -1,14 +1,13 @@
 # switch_ron bench cross-check
 
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_output import (BenchError, check_ports, figure, read_figures, run_ngspice, spice_number, split_deck,
-                          subcircuit_ports, tool)
+from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, spice_number,
+                          split_deck, subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "switch_ron"
@@ -65,12 +64,7 @@ TIMEOUT = 60
 @pytest.fixture(scope="module")
 def deck():
     # Rebuild the deck when its schematic is newer
-    target = f"build/bench/{BENCH}.spice"
-    print(f"{BENCH}: make {target}")
-    done = subprocess.run([tool("make"), "-C", str(REPOSITORY), target], capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    assert done.returncode == 0, f"make {target} failed:\n{done.stdout}{done.stderr}"
-    path = REPOSITORY / target
+    path = make_decks([BENCH], TIMEOUT, BENCH)[BENCH]
     text = path.read_text()
     assert re.search(r"(?m)^\.control\b", text), f"{BENCH}.spice has no control section"
 

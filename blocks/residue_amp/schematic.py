@@ -48,9 +48,9 @@ class TopSheet(Sheet):
         self.instances += 1
         self.instance(name, SYMBOLS[cell], nets, 3200 + 700 * column, 800 * row)
 
-    def inverter(self, name, output, input_net):
-        self.mos(f"{name}N", "nmos", 1, output, input_net, "VSS", "VSS")
-        self.mos(f"{name}P", "pmos", 2, output, input_net, "VDD", "VDD")
+    def inverter(self, name, output, input_net, fingers=1):
+        self.mos(f"{name}N", "nmos", fingers, output, input_net, "VSS", "VSS")
+        self.mos(f"{name}P", "pmos", 2 * fingers, output, input_net, "VDD", "VDD")
 
     def nand(self, name, output, first, second):
         # Series nMOS from the output to VSS, parallel pMOS to VDD
@@ -76,9 +76,8 @@ def schematic():
 
     # MDAC capacitors, op-amp, correction C-DAC and comparator
     # The op-amp's inputs are crossed, so that it inverts from Vx to its outputs. CMFB_OUT drives CMFB_IN.
-    sheet.cell("xmdac", "mdac_array", {"VXP": "VXP", "VXN": "VXN", "BP1": "BP1", "BP2": "BP2", "BP3": "BP3",
-                                       "BP4": "BP4", "BN1": "BN1", "BN2": "BN2", "BN3": "BN3", "BN4": "BN4",
-                                       "VSS": "VSS"})
+    sheet.cell("xmdac", "mdac_array", {net: net for net in ("VXP", "VXN", "BP1", "BP2", "BP3", "BP4", "BN1", "BN2",
+                                                            "BN3", "BN4", "VSS")})
     sheet.cell("xota", "ota_fc", {"INP": "VXN", "INN": "VXP", "OUTP": "OAP", "OUTN": "OAN", "VCMO": "VCMO",
                                   "IREF": "IREF", "CMFB_OUT": "CMFB", "CMFB_IN": "CMFB", **rails})
     sheet.cell("xcdac", "cdac_da", {**{f"D{bit}": f"D{bit}" for bit in range(8)}, "RST": "PH1", "VCMO": "VCMO",
@@ -88,8 +87,7 @@ def schematic():
 
     # Input switches, one a unit, and the output resets
     # One inverter makes PH1B for all ten gates.
-    sheet.mos("MPH1N", "nmos", 4, "PH1B", "PH1", "VSS", "VSS")
-    sheet.mos("MPH1P", "pmos", 8, "PH1B", "PH1", "VDD", "VDD")
+    sheet.inverter("MPH1", "PH1B", "PH1", fingers=4)
     sampling = {"CLK": "PH1", "CLKB": "PH1B", **rails}
     for side, source in (("P", "VINP"), ("N", "VINN")):
         for unit in range(1, 5):
