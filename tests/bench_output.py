@@ -91,6 +91,20 @@ def make_decks(names, timeout, where):
     return {name: repository / target for name, target in zip(names, targets)}
 
 
+def check_tied(body, ports, port, net, where):
+    """Raise unless the deck's xdut ties the cell's PORT to NET, so that a bench cannot leave a control pin of its
+    cell low or open."""
+    match = re.search(r"(?im)^xdut\s+(.*)$", body)
+    if not match:
+        raise BenchError(f"{where} has no xdut")
+    nets = match[1].split()[:-1]
+    if len(nets) != len(ports) or port not in ports:
+        raise BenchError(f"{where}: xdut has {len(nets)} nets for the cell's ports {' '.join(ports)}")
+    tied = nets[ports.index(port)]
+    if tied.upper() != net:
+        raise BenchError(f"{where}: xdut ties the cell's {port} to {tied}, not {net}")
+
+
 def subcircuit_ports(text, cell, where):
     """The ports of the .subckt CELL line of a netlist, continuation lines included, without its parameters."""
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text)

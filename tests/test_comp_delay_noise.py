@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, spice_number,
-                          split_deck, stand_in_parameters, subcircuit_ports)
+from bench_output import (BenchError, check_ports, check_tied, figure, make_decks, read_figures, run_ngspice,
+                          spice_number, split_deck, stand_in_parameters, subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_delay"
@@ -81,10 +81,7 @@ def decks():
         ports = subcircuit_ports(cell, "comparator", f"{name}.spice")
 
         # Check that the deck holds the comparator's EN high, which keeps the first-stage tail on
-        nets = re.search(r"(?im)^xdut\s+(.*)$", body)[1].split()[:-1]
-        assert "EN" in ports and len(nets) == len(ports), f"{name}.spice: xdut does not match the ports {ports}"
-        enable = nets[ports.index("EN")]
-        assert enable.upper() == "VDD", f"{name}.spice ties the comparator's EN to {enable}, not VDD"
+        check_tied(body, ports, "EN", "VDD", f"{name}.spice")
         print(f"comp_delay: {name}.spice without its comparator, whose ports are {' '.join(ports)}", flush=True)
         found[name] = Deck(name, body, ports, cell)
     return found

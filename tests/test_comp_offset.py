@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from bench_output import (BenchError, check_ports, figure, make_decks, read_figures, run_ngspice, split_deck,
-                          subcircuit_ports)
+from bench_output import (BenchError, check_ports, check_tied, figure, make_decks, read_figures, run_ngspice,
+                          split_deck, subcircuit_ports)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "comp_offset"
@@ -88,7 +88,7 @@ def deck():
     body, cell = split_deck(path.read_text(), "comparator", path)
     ports = subcircuit_ports(cell, "comparator", f"{BENCH}.spice")
     assert re.search(r"(?im)^xdut\s.*\scomparator\s*$", body), f"{BENCH}.spice has no xdut of comparator"
-    check_enable(body, ports, f"{BENCH}.spice")
+    check_tied(body, ports, "EN", ENABLE_NET, f"{BENCH}.spice")
     assert re.search(r"(?im)^\s*alter\s+vsetting\s+dc\b", body), f"{BENCH}.spice sets no probe on Vsetting"
     assert re.search(r"(?im)^\s*stop\s+when\s+time\b", body), f"{BENCH}.spice never pauses its transient"
     assert body.count(FIRST_LOW) == 1, f"{BENCH}.spice does not force its first decision low in one line"
@@ -97,20 +97,6 @@ def deck():
         assert body.count(setting) == 1, f"{BENCH}.spice does not hold the line {setting!r} that the tests assume"
     print(f"{BENCH}: {BENCH}.spice without its comparator, whose ports are {' '.join(ports)}")
     return Deck(body, ports)
-
-
-def check_enable(body, ports, where):
-    """Raise unless the deck's xdut ties the comparator's EN to VDD. EN low or open leaves the first-stage tail off
-    or floating, and the bench would measure a comparator that the top cell never runs."""
-    match = re.search(r"(?im)^xdut\s+(.*)$", body)
-    if not match:
-        raise BenchError(f"{where} has no xdut")
-    nets = match[1].split()[:-1]
-    if len(nets) != len(ports) or "EN" not in ports:
-        raise BenchError(f"{where}: xdut has {len(nets)} nets for the comparator's ports {' '.join(ports)}")
-    net = nets[ports.index("EN")]
-    if net.upper() != ENABLE_NET:
-        raise BenchError(f"{where}: xdut ties the comparator's EN to {net}, not {ENABLE_NET}")
 
 
 def write_deck(folder, stand_in, body):
@@ -324,7 +310,7 @@ def test_enable_off_is_caught(deck, net):
 
     # Check that the deck's check refuses the copy
     with pytest.raises(BenchError, match=f"EN to {net}") as caught:
-        check_enable(body, deck.ports, "the copy")
+        check_tied(body, deck.ports, "EN", ENABLE_NET, "the copy")
     print(f"  {caught.value}")
 
 
