@@ -144,4 +144,9 @@ Review of the top cell
      - risks the residue rows
      - One bench of the extracted netlist adds every coupling to a moving net times that net's movement between PH1E opening and the read, divides by the feedback unit and prints vx_coupling_error_v against a project row of 0.6 mV, with the largest coupling of each class beside it.
      - Not built yet. The bench vx_coupling needs the top cell's layout and comes with it in part 2.
+   * - T3
+     - With the drawn cells' extractions the correction LSB shrinks, and the comparator's trip shift between conversions does not.
+     - blocks the residue rows
+     - Not chosen yet.
+     - residue_error_corners and residue_charge_balance fail at fs and ss_cold there, and stay in ``signoff/pending``.
 

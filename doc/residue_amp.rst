@@ -5,7 +5,7 @@ residue_amp: residue amplifier
 
 You find the schematic writer in ``blocks/residue_amp/schematic.py``, which holds every size of the top level and writes ``residue_amp.sch``. ``blocks/residue_amp/symbol.py`` writes the symbol, whose ports the residue bench uses. The two transmission-gate cells have their own writers, ``blocks/sampling_switch/schematic.py`` and ``blocks/reference_switch/schematic.py``.
 
-The schematic meets the locked rows residue_error_corners and residue_charge_balance at all ten corners of the full form, and the stretch row da_range everywhere. Over 40 mismatch samples at tt, ss_cold and ss_hot, every sample that ran keeps every conversion within one LSB, and one sample at each of ss_cold and ss_hot stopped in ngspice, so the row residue_error reads as met at tt and not measured at those two corners (see Over mismatch). It misses the project row step_settling at four corners, 0.64 LSB at worst (ff_hot), where a drift from leakage and the op-amp's recovery from the clamp's closing reach the DA steps and where the figure itself multiplies the error of its own LSB measurement by up to 64 (see Known weaknesses). The block draws 460 to 600 uA, 493 uA at tt against a design target of 450 uA.
+The schematic meets the locked rows residue_error_corners and residue_charge_balance at all ten corners of the full form, and the stretch row da_range everywhere. With the drawn cells' extracted netlists beneath the schematic, residue_error_corners and residue_charge_balance fail at fs and ss_cold, because the correction LSB is smaller there. Over 40 mismatch samples at tt, ss_cold and ss_hot, every sample that ran keeps every conversion within one LSB, and one sample at each of ss_cold and ss_hot stopped in ngspice, so the row residue_error reads as met at tt and not measured at those two corners (see Over mismatch). It misses the project row step_settling at four corners, 0.64 LSB at worst (ff_hot), where a drift from leakage and the op-amp's recovery from the clamp's closing reach the DA steps and where the figure itself multiplies the error of its own LSB measurement by up to 64 (see Known weaknesses). The block draws 460 to 600 uA, 493 uA at tt against a design target of 450 uA.
 
 Circuit
 -------
@@ -224,7 +224,7 @@ Ports
      - comparator clock
    * - D7 to D0
      - in
-     - correction code from the SA logic
+     - correction code from the SA logic, timed as in Timing
    * - COMPP, COMPN
      - out
      - comparator decision, COMPP high when VXP is above VXN
@@ -267,6 +267,8 @@ One conversion takes 50 ns. Each edge of the bench takes 50 ps.
    * - read
      - 49
      - residue and Vx
+
+The residue rows are measured with each of D7 to D1 at VDD / 2 within 135 ps of the fall of CLKC and D0 within 40 ps more, with 50 ps edges, as the bench's SA logic drives them (``doc/residue_bench.rst``, SA logic). Slower code lines can break them, because they take time from every DA step.
 
 Results on the schematic
 ------------------------
@@ -535,5 +537,5 @@ Known weaknesses
 - The C-DAC's own reset switches, 1 um and 2 um at mid-rail, leave its top nodes up to 16 mV from VCMO at the end of PH1 at ss_cold. The DA corrects the charge they keep, so it moves only the final code.
 - The comparator's kick of about 100 mV on the common mode of Vx at every decision turns into a differential one where the two sides' bottom plates are held by switches of different resistance. At fs the spread of final Vx is 1.58 LSB of the 2 allowed, and the reference switches are four times the size that their resistance alone needs.
 - When PH2 falls, after the read, the feedback switch's turn-off pulls both outputs down by 60 to 70 mV at tt, and their difference moves by about 10 mV (see the plot). A next stage that samples at the fall of PH2 would see it. The drag comes from the switch's turn-off. The likely path, not yet shown by a run, is MBA, which still joins A to the boost capacitor's bottom plate while MBV pulls that plate to VSS. The PHOP switch drags the op-amp's outputs the same way when PHOP falls, by up to 300 mV, before the clamp closes.
-- These runs use the cells' schematics. The extracted top cell comes with the layout.
+- These runs use the cells' schematics. With the drawn cells' extracted netlists beneath the top schematic, residue_error_corners and residue_charge_balance fail at fs and ss_cold. The drawn cells add capacitance on the MDAC outputs and the virtual grounds, which makes the correction LSB smaller at Vx and at the output. As far as those runs show, the shift of the comparator's trip point from one conversion to the next does not shrink with it, so the final values of Vx spread over more LSB.
 

@@ -317,4 +317,4 @@ One run of the bench on the stand-in takes 2.0 s on one core (the nominal case o
 What is not run yet
 -------------------
 
-The top cell ``residue_amp`` has a schematic but no layout yet, so its rows residue_error, residue_error_corners, residue_charge_balance and step_settling run on the schematic (``doc/residue_amp.rst``) and stay in ``signoff/pending`` for the layout.
+The top cell ``residue_amp`` has a schematic but no layout yet, so its rows residue_error, residue_error_corners, residue_charge_balance and step_settling run on the schematic (``doc/residue_amp.rst``) and stay in ``signoff/pending`` for the layout. With the drawn cells' extracted netlists beneath that schematic, residue_error_corners and residue_charge_balance fail at fs and ss_cold.

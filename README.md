@@ -2,7 +2,7 @@
 
 Cleat is a Python library that writes Magic Tcl for matched layout in IHP SG13G2. It draws common-centroid differential pairs, current mirrors with dummies and guard rings from the device sizes in an xschem schematic, and Magic turns each script into a .mag and a GDS. The blocks built with it are signed off over corners and mismatch after extraction.
 
-The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The DA comparator `comparator` is drawn and meets its offset, decision-time and kickback rows after extraction in the short form (`doc/comparator.rst`). The top cell `residue_amp` is drawn as a schematic from these cells, the transmission-gate cells `sampling_switch` and `reference_switch`, their decode and the comparator's enable, and its residue rows run on that schematic at every corner and over mismatch (`doc/residue_amp.rst`). Its layout is not drawn yet. The residue bench and the XSPICE SA logic that its rows need are also proven on a behavioural stand-in of the block (`doc/residue_bench.rst`). The parts that are not built yet are listed in `signoff/pending`.
+The first block is the residue amplifier of a 2.5-bit MDAC with digital-amplifier correction, after K. Yoshioka et al., "A 0.7V 12b 160MS/s 12.8fJ/conv-step Pipelined-SAR ADC in 28nm CMOS with Digital Amplifier Technique", ISSCC 2017. Its op-amp `ota_fc` is drawn and meets its rows after extraction at every corner (`doc/ota_fc.rst`), and so are its two capacitor cells, the MDAC array `mdac_array` (`doc/mdac_array.rst`) and the correction C-DAC `cdac_da` (`doc/cdac_da.rst`), and its constant-VGS switch `boot_switch` (`doc/boot_switch.rst`). The DA comparator `comparator` is drawn and meets its offset, decision-time and kickback rows after extraction in the short form (`doc/comparator.rst`). The top cell `residue_amp` is drawn as a schematic from these cells, the transmission-gate cells `sampling_switch` and `reference_switch`, their decode and the comparator's enable, and its residue rows run on that schematic at every corner and over mismatch (`doc/residue_amp.rst`). With the drawn cells' extracted netlists beneath that schematic, its residue rows residue_error_corners and residue_charge_balance fail at fs and ss_cold. Its layout is not drawn yet. The residue bench and the XSPICE SA logic that its rows need are also proven on a behavioural stand-in of the block (`doc/residue_bench.rst`). The parts that are not built yet are listed in `signoff/pending`.
 
 ## What you need
 
